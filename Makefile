@@ -16,21 +16,28 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@test -s $@
 
+# PYTHON PACKAGES
+PACKAGES := build/requirements.stamp
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@mkdir -p $(@D) && touch $@
+
 # STIMULUS
 stimulus: $(STIMULI)
 
-build/stimulus/eye.inc: pam4/prbs.py Makefile
+build/stimulus/eye.inc: pam4/prbs.py Makefile $(PACKAGES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m pam4.prbs --symbols 72 --seed 1 --period 200p --edge 20p --out $@
 
-build/stimulus/function.inc: pam4/prbs.py Makefile
+build/stimulus/function.inc: pam4/prbs.py Makefile $(PACKAGES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m pam4.prbs --symbols 320 --seed 2 --period 200p --edge 20p --start 3u --out $@
 
 include rtl/cosim.mk
 
 # CHECKS
-test:
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -40,4 +47,4 @@ eye: all
 	signoff sim signoff/vilrect.toml eye --corner tt
 
 clean:
-	rm -rf build/xschem build/stimulus build/cosim build/signoff
+	rm -rf build/xschem build/stimulus build/cosim build/signoff $(PACKAGES)

@@ -6,11 +6,11 @@ benvelope envelope 0 v = carrier(v(sym)*(1-stair) + v(stair)*stair)
 * SUPPLY AND DUT
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
-xdut vdd 0 inp inn vbias outp outn code5 code4 code3 code2 code1 code0 strobe decision vilrect
+xdut vdd 0 inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision vilrect
 cloadp outp 0 50f
 cloadn outn 0 50f
 
-* CODE 32, STROBE LOW
+* CODE 32, SEARCH DONE, STROBE LOW
 vhigh high 0 {vdd}
 rcode5 high code5 1k
 rcode4 code4 0 1k
@@ -18,6 +18,7 @@ rcode3 code3 0 1k
 rcode2 code2 0 1k
 rcode1 code1 0 1k
 rcode0 code0 0 1k
+rdone high done 1k
 rstrobe strobe 0 1k
 cdecision decision 0 5f
 

@@ -4,6 +4,7 @@ Vilrect whole circuit: power-up, offset search, then PRBS PAM-4 data
 .include $ROOT/benches/digital.inc
 .include $ROOT/build/stimulus/function.inc
 .include amplitudes.inc
+.model search d_cosim(simulation="$ROOT/build/cosim/offset_search.so" delay=100p)
 
 * The carrier starts at 3 us, after the search. The data runs three low-pass
 * time constants before the decoded window of the last 64 symbols.
@@ -18,7 +19,7 @@ vsupply supply 0 pwl(0 0 10n {vdd})
 rsupply supply vdd 0.2
 vreset reset_source 0 pwl(0 0 100n 0 100.1n {vdd})
 rreset reset_source reset_n 1k
-xdut vdd 0 inp inn vbias outp outn code5 code4 code3 code2 code1 code0 strobe decision vilrect
+xdut vdd 0 inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision vilrect
 cloadp outp 0 50f
 cloadn outn 0 50f
 

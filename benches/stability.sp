@@ -9,7 +9,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 xdetector inp inn col rep 0 detector
 xtia vdd 0 col tout feedback tia
-xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 strobe decision baseband
+xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision baseband
 cwire_col col 0 4f
 vprobe feedback col dc 0 ac {probe_v}
 iprobe 0 feedback dc 0 ac {probe_i}
@@ -17,7 +17,7 @@ venvelope envelope 0 dc 0
 cloadp outp 0 50f
 cloadn outn 0 50f
 
-* CODE 32, STROBE LOW
+* CODE 32, SEARCH DONE, STROBE LOW
 vhigh high 0 {vdd}
 rcode5 high code5 1k
 rcode4 code4 0 1k
@@ -25,6 +25,7 @@ rcode3 code3 0 1k
 rcode2 code2 0 1k
 rcode1 code1 0 1k
 rcode0 code0 0 1k
+rdone high done 1k
 rstrobe strobe 0 1k
 cdecision decision 0 5f
 

@@ -10,20 +10,21 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.2
 xdetector inp inn col rep 0 detector
 xtia vdd 0 col tout feedback tia
-xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 strobe decision baseband
+xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision baseband
 cwire_col col 0 4f
 vdetector feedback col dc 0
 venvelope envelope 0 dc 0
 cloadp outp 0 50f
 cloadn outn 0 50f
 
-* CODE 32, STROBE LOW
+* CODE 32, SEARCH NOT DONE, STROBE LOW
 rcode5 vdd code5 1k
 rcode4 code4 0 1k
 rcode3 code3 0 1k
 rcode2 code2 0 1k
 rcode1 code1 0 1k
 rcode0 code0 0 1k
+rdone done 0 1k
 rstrobe strobe 0 1k
 cdecision decision 0 5f
 

@@ -1,7 +1,9 @@
 // Successive-approximation search of the trim code at start-up.
 `timescale 1ps / 1ps
 
-module offset_search (
+module offset_search #(
+  parameter int WAIT_CYCLES = 256  // settling wait after reset, in clock cycles
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       decision,  // 1 when the output is above zero
@@ -10,8 +12,8 @@ module offset_search (
   output logic       done
 );
 
-  localparam int WAIT_CYCLES   = 256;
   localparam int SETTLE_CYCLES = 2;
+  localparam int COUNT_WIDTH   = WAIT_CYCLES > 2 ? $clog2(WAIT_CYCLES) : 1;
 
   typedef enum logic [2:0] {
     SETTLING,
@@ -22,7 +24,7 @@ module offset_search (
   } state_t;
 
   state_t     state;
-  logic [7:0] count;
+  logic [COUNT_WIDTH-1:0] count;
   logic [5:0] trial;  // one-hot bit under test
 
   // SEARCH
@@ -40,16 +42,16 @@ module offset_search (
     end else begin
       case (state)
         SETTLING: begin
-          count <= count + 8'd1;
-          if (count == 8'(WAIT_CYCLES - 1)) begin
+          count <= count + 1'b1;
+          if (count == COUNT_WIDTH'(WAIT_CYCLES - 1)) begin
             count <= '0;
             state <= TRIAL;
           end
         end
 
         TRIAL: begin
-          count <= count + 8'd1;
-          if (count == 8'(SETTLE_CYCLES - 1)) begin
+          count <= count + 1'b1;
+          if (count == COUNT_WIDTH'(SETTLE_CYCLES - 1)) begin
             count  <= '0;
             strobe <= 1'b1;
             state  <= STROBING;

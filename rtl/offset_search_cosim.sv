@@ -1,12 +1,14 @@
 // Offset search with one input and one output vector for ngspice d_cosim.
 `timescale 1ps / 1ps
 
-module offset_search_cosim (
+module offset_search_cosim #(
+  parameter int WAIT_CYCLES = 256
+) (
   input  wire [2:0] digital_in,   // {rst_n, decision, clk}
   output wire [7:0] digital_out   // {done, strobe, code[5:0]}
 );
 
-  offset_search search (
+  offset_search #(.WAIT_CYCLES(WAIT_CYCLES)) search (
     .clk      (digital_in[0]),
     .rst_n    (digital_in[2]),
     .decision (digital_in[1]),

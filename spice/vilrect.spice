@@ -1,19 +1,19 @@
 * Vilrect receive baseband, leaf cells assembled with estimated wire loads
 
-.subckt vilrect vdd vss inp inn vbias outp outn code5 code4 code3 code2 code1 code0 strobe decision
+.subckt vilrect vdd vss inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision
 xdetector inp inn col rep vss detector
 xtia vdd vss col tout col tia
-xbaseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 strobe decision baseband
+xbaseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision baseband
 * The collector net is a short abutting wire between detector and TIA.
 cwire_col col vss 4f
 .ends
 
 * Everything behind the TIA output. Benches that break the TIA loop or drive
 * the collector node instantiate the detector and TIA beside it.
-.subckt baseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 strobe decision
+.subckt baseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision
 xlowpass tout ref vss lowpass
 xconverter vdd vss tout ref nbias outp outn converter
-xtrim vdd vss nbias code5 code4 code3 code2 code1 code0 outp outn trim_dac
+xtrim vdd vss nbias code5 code4 code3 code2 code1 code0 done outp outn trim_dac
 xcomparator vdd vss nbias outp outn strobe decision comparator
 xbias vdd vss nbias pbias rep vbias bias
 

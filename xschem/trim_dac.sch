@@ -13,6 +13,7 @@ C {ipin.sym} -400 200 0 0 {name=p_code3 lab=code3}
 C {ipin.sym} -400 240 0 0 {name=p_code2 lab=code2}
 C {ipin.sym} -400 280 0 0 {name=p_code1 lab=code1}
 C {ipin.sym} -400 320 0 0 {name=p_code0 lab=code0}
+C {ipin.sym} -400 440 0 0 {name=p_done lab=done}
 C {iopin.sym} -400 360 0 0 {name=p_outp lab=outp}
 C {iopin.sym} -400 400 0 0 {name=p_outn lab=outn}
 T {BIAS} -60 -110 0 0 0.4 0.4 {}
@@ -614,8 +615,36 @@ C {lab_pin.sym} 1300 4590 0 0 {name=l426 sig_type=std_logic lab=tb}
 T {termination 2R} 1250 4605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 4560 0 0 {name=MBTERM w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 4530 0 1 {name=l429 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 1800 4560 0 0 {name=l430 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 4560 0 0 {name=l430 sig_type=std_logic lab=bd}
 C {lab_pin.sym} 1840 4590 0 1 {name=l431 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 4560 0 1 {name=l432 sig_type=std_logic lab=vss}
-T {always on, matches the switch
-resistance} 1770 4605 0 0 0.15 0.15 {}
+T {switched termination, the half-LSB bit} 1770 4605 0 0 0.15 0.15 {}
+T {HALF-LSB BIT} -60 4790 0 0 0.4 0.4 {}
+T {Before done the termination of ladder B sits at vhi and takes half an LSB
+off the output, so the search ends between -1 and 0 LSB. When done rises
+it drops to ground and the residual is centred within half an LSB.} -60 4960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 4560 0 0 {name=MBTH w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 4530 0 1 {name=l433 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 2060 4560 0 0 {name=l434 sig_type=std_logic lab=bdb}
+C {lab_pin.sym} 2100 4590 0 1 {name=l435 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 2100 4560 0 1 {name=l436 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4880 0 0 {name=MID1P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4910 0 1 {name=l437 sig_type=std_logic lab=bdb}
+C {lab_pin.sym} -20 4880 0 0 {name=l438 sig_type=std_logic lab=done}
+C {lab_pin.sym} 20 4850 0 1 {name=l439 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 4880 0 1 {name=l440 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 4880 0 0 {name=MID1N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 4850 0 1 {name=l441 sig_type=std_logic lab=bdb}
+C {lab_pin.sym} 240 4880 0 0 {name=l442 sig_type=std_logic lab=done}
+C {lab_pin.sym} 280 4910 0 1 {name=l443 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 4880 0 1 {name=l444 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 4880 0 0 {name=MID2P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 4910 0 1 {name=l445 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 500 4880 0 0 {name=l446 sig_type=std_logic lab=bdb}
+C {lab_pin.sym} 540 4850 0 1 {name=l447 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 4880 0 1 {name=l448 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 4880 0 0 {name=MID2N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 4850 0 1 {name=l449 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 760 4880 0 0 {name=l450 sig_type=std_logic lab=bdb}
+C {lab_pin.sym} 800 4910 0 1 {name=l451 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 4880 0 1 {name=l452 sig_type=std_logic lab=vss}
