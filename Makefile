@@ -1,10 +1,10 @@
 CELLS := detector tia lowpass converter trim_dac comparator bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-STIMULI := build/stimulus/eye.inc build/stimulus/function.inc
+STIMULI := build/stimulus/eye.inc build/stimulus/function.inc build/stimulus/settling.inc
 PYTHON ?= python3
 
-.PHONY: all netlists stimulus test signoff eye clean
+.PHONY: all netlists stimulus test signoff eye clean records
 all: netlists cosim stimulus
 
 # NETLISTS
@@ -34,6 +34,11 @@ build/stimulus/function.inc: pam4/prbs.py Makefile $(PACKAGES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m pam4.prbs --symbols 320 --seed 2 --period 200p --edge 20p --start 3u --out $@
 
+# The settling run starts with the eye's pattern and runs on for 750 symbols.
+build/stimulus/settling.inc: pam4/prbs.py Makefile $(PACKAGES)
+	@mkdir -p $(@D)
+	$(PYTHON) -m pam4.prbs --symbols 750 --seed 1 --period 200p --edge 20p --out $@
+
 include rtl/cosim.mk
 
 # CHECKS
@@ -45,6 +50,31 @@ signoff: all
 
 eye: all
 	signoff sim signoff/vilrect.toml eye --corner tt
+
+# RECORDS
+# Runs too long for CI, kept as targets whose results the README records.
+JOBS ?= 8
+RECORD = signoff sim -j $(JOBS) --out build/records/$@
+CROSSED := ss_cold_high,ff_hot_low,tt_passives_slow,tt_passives_fast,ss_passives_fast,ff_passives_slow
+RECORDS := crossed mismatch settling trim-second-draw startup-second-draw
+
+.PHONY: $(RECORDS)
+records: $(RECORDS)
+
+crossed: all
+	$(RECORD) benches/design.toml ac stability startup trim eye --corner $(CROSSED) --samples 2
+
+mismatch: all
+	$(RECORD) benches/design.toml staircase --corner ss_hot --samples 20
+
+settling: all
+	$(RECORD) benches/design.toml settling --corner ss_hot
+
+trim-second-draw: all
+	$(RECORD) signoff/vilrect.toml trim --corner ss_cold --seed 2
+
+startup-second-draw: all
+	$(RECORD) benches/design.toml startup_mismatch --corner ss_cold --samples 40 --seed 2
 
 clean:
 	rm -rf build/xschem build/stimulus build/cosim build/signoff $(PACKAGES)

@@ -47,30 +47,42 @@ def noise_split(values):
     return power
 
 
+def settle_start(folder):
+    """Run the staircase, write the eye's start and return its printed figures."""
+    log = run_deck(folder, "levels", "benches/eye_levels.sp")
+    settled = {name: printed(log, name) for name in
+               ("balun_gain", "ic0_ua", "level_0_mv", "level_1_mv", "level_2_mv", "level_3_mv", "level_error_pct",
+                "stair_step_min_mv", "ref_settled_v", "vbias_settled_v")}
+    nodes = node_voltages(os.path.join(folder, "nodes.txt"))
+    nodes["xdut.xbaseband.ref"] = settled["ref_settled_v"]
+    amplitudes = "".join(f".param a{index}={printed(log, f'amplitude_{index}'):.6g}\n" for index in range(4))
+    with open(os.path.join(folder, "amplitudes.inc"), "w") as file:
+        file.write(amplitudes)
+    with open(os.path.join(folder, "eye_start.inc"), "w") as file:
+        file.write(amplitudes)
+        file.write(f".param ref_ic={settled['ref_settled_v']:.6g} vbias_ic={settled['vbias_settled_v']:.6g}\n")
+        for node, voltage in sorted(nodes.items()):
+            file.write(f".nodeset v({node})={voltage:.6g}\n")
+    return settled
+
+
+def run_eye(folder):
+    run_deck(folder, "eye", "benches/eye.sp")
+    stimulus = read_header(STIMULUS)
+    return measure_file(os.path.join(folder, "eye.txt"), stimulus["seed"], stimulus["symbols"], stimulus["period"],
+                        order=stimulus["order"], skip=LEAD_IN)
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     prepare(folder)
 
     # LEVELS AND SETTLED FILTERS
-    log = run_deck(folder, "levels", "benches/eye_levels.sp")
-    settled = {name: printed(log, name) for name in
-               ("balun_gain", "level_lo_mv", "level_hi_mv", "ref_settled_v", "vbias_settled_v")}
-    nodes = node_voltages(os.path.join(folder, "nodes.txt"))
-    nodes["xdut.xbaseband.ref"] = settled["ref_settled_v"]
-    with open(os.path.join(folder, "eye_start.inc"), "w") as file:
-        for index in range(4):
-            file.write(f".param a{index}={printed(log, f'amplitude_{index}'):.6g}\n")
-        file.write(f".param ref_ic={settled['ref_settled_v']:.6g} vbias_ic={settled['vbias_settled_v']:.6g}\n")
-        for node, voltage in sorted(nodes.items()):
-            file.write(f".nodeset v({node})={voltage:.6g}\n")
-    for name, value in settled.items():
+    for name, value in settle_start(folder).items():
         print(f"{name} = {value:.6g}")
 
     # EYE AND NOISE
-    run_deck(folder, "eye", "benches/eye.sp")
-    stimulus = read_header(STIMULUS)
-    eye = measure_file(os.path.join(folder, "eye.txt"), stimulus["seed"], stimulus["symbols"], stimulus["period"],
-                       order=stimulus["order"], skip=LEAD_IN)
+    eye = run_eye(folder)
     for name, value in eye.figures().items():
         print(f"{name} = {value:.6g}")
 

@@ -11,8 +11,14 @@ set num_threads=1
 save v(outp) v(outn) v(xdut.tout) v(xdut.xbaseband.ref) v(inp) v(inn) i(vtap) v(vbias)
 
 * NO-CARRIER POINT
+save @q.xdut.xdetector.xq1.qnpn13g2[ic] @q.xdut.xdetector.xq2.qnpn13g2[ic] @q.xdut.xdetector.xq3.qnpn13g2[ic]
+save @q.xdut.xdetector.xq4.qnpn13g2[ic] @q.xdut.xdetector.xq5.qnpn13g2[ic] @q.xdut.xdetector.xq6.qnpn13g2[ic]
+save @q.xdut.xdetector.xq7.qnpn13g2[ic] @q.xdut.xdetector.xq8.qnpn13g2[ic]
 op
 set tap_op = "$&i(vtap)"
+let ic0 = @q.xdut.xdetector.xq1.qnpn13g2[ic] + @q.xdut.xdetector.xq2.qnpn13g2[ic] + @q.xdut.xdetector.xq3.qnpn13g2[ic] + @q.xdut.xdetector.xq4.qnpn13g2[ic] + @q.xdut.xdetector.xq5.qnpn13g2[ic] + @q.xdut.xdetector.xq6.qnpn13g2[ic] + @q.xdut.xdetector.xq7.qnpn13g2[ic] + @q.xdut.xdetector.xq8.qnpn13g2[ic]
+let ic0_ua = ic0*1e6
+echo "ic0_ua = $&ic0_ua"
 
 * LEVELS AT THE BASES
 ac lin 1 127e9 127e9
@@ -22,32 +28,92 @@ let a0v = 0.010/gain
 let a1v = 0.0245/gain
 let a2v = 0.0332/gain
 let a3v = 0.040/gain
-echo "amplitude_0 = $&a0v"
-echo "amplitude_1 = $&a1v"
-echo "amplitude_2 = $&a2v"
-echo "amplitude_3 = $&a3v"
-alterparam a0 = $&a0v
-alterparam a1 = $&a1v
-alterparam a2 = $&a2v
-alterparam a3 = $&a3v
-reset
+set a0v = "$&a0v"
+set a1v = "$&a1v"
+set a2v = "$&a2v"
+set a3v = "$&a3v"
 
 * STAIRCASE
-tran 0.2p 6n 0 0.4p
+* The base current loads the balun at the carrier, so the AC gain leaves the
+* levels 1 to 2% low. The first staircase measures them at the bases and
+* corrects each source amplitude, and the second is the one measured.
+* Each analysis starts a new plot, so the amplitudes live in shell variables.
+foreach pass 1 2
+  alterparam a0 = $a0v
+  alterparam a1 = $a1v
+  alterparam a2 = $a2v
+  alterparam a3 = $a3v
+  reset
+  tran 0.2p 6n 0 0.4p
+  meas tran inp0 pp v(inp) from=1.2n to=1.5n
+  meas tran inn0 pp v(inn) from=1.2n to=1.5n
+  meas tran inp1 pp v(inp) from=2.7n to=3n
+  meas tran inn1 pp v(inn) from=2.7n to=3n
+  meas tran inp2 pp v(inp) from=4.2n to=4.5n
+  meas tran inn2 pp v(inn) from=4.2n to=4.5n
+  meas tran inp3 pp v(inp) from=5.7n to=6n
+  meas tran inn3 pp v(inn) from=5.7n to=6n
+  let base0 = (inp0 + inn0)/4
+  let base1 = (inp1 + inn1)/4
+  let base2 = (inp2 + inn2)/4
+  let base3 = (inp3 + inn3)/4
+  if $pass = 1
+    let corrected = $a0v*0.010/base0
+    set a0v = "$&corrected"
+    let corrected = $a1v*0.0245/base1
+    set a1v = "$&corrected"
+    let corrected = $a2v*0.0332/base2
+    set a2v = "$&corrected"
+    let corrected = $a3v*0.040/base3
+    set a3v = "$&corrected"
+  end
+end
+echo "amplitude_0 = $a0v"
+echo "amplitude_1 = $a1v"
+echo "amplitude_2 = $a2v"
+echo "amplitude_3 = $a3v"
+let level_0_mv = base0*1000
+let level_1_mv = base1*1000
+let level_2_mv = base2*1000
+let level_3_mv = base3*1000
+let level_error_pct = 100*max(max(abs(base0/0.010 - 1), abs(base1/0.0245 - 1)), max(abs(base2/0.0332 - 1), abs(base3/0.040 - 1)))
+echo "level_0_mv = $&level_0_mv"
+echo "level_1_mv = $&level_1_mv"
+echo "level_2_mv = $&level_2_mv"
+echo "level_3_mv = $&level_3_mv"
+echo "level_error_pct = $&level_error_pct"
+
+* STEPS OF THE STAIRCASE
+* The reference creeps up the staircase with its 16 ns time constant, where
+* in the eye it holds the data mean. Each output step is therefore scaled by
+* the TIA output step over the converter input step.
+let vout = v(outp) - v(outn)
 meas tran tout0 avg v(xdut.tout) from=0.9n to=1.5n
 meas tran tout1 avg v(xdut.tout) from=2.4n to=3n
 meas tran tout2 avg v(xdut.tout) from=3.9n to=4.5n
 meas tran tout3 avg v(xdut.tout) from=5.4n to=6n
+meas tran ref0 avg v(xdut.xbaseband.ref) from=0.9n to=1.5n
+meas tran ref1 avg v(xdut.xbaseband.ref) from=2.4n to=3n
+meas tran ref2 avg v(xdut.xbaseband.ref) from=3.9n to=4.5n
+meas tran ref3 avg v(xdut.xbaseband.ref) from=5.4n to=6n
+meas tran out0 avg vout from=0.9n to=1.5n
+meas tran out1 avg vout from=2.4n to=3n
+meas tran out2 avg vout from=3.9n to=4.5n
+meas tran out3 avg vout from=5.4n to=6n
 meas tran tap0 avg i(vtap) from=0.9n to=1.5n
 meas tran tap1 avg i(vtap) from=2.4n to=3n
 meas tran tap2 avg i(vtap) from=3.9n to=4.5n
 meas tran tap3 avg i(vtap) from=5.4n to=6n
-meas tran base0 pp v(inp) from=1.2n to=1.5n
-meas tran base3 pp v(inp) from=5.7n to=6n
-let level_lo_mv = base0*500
-let level_hi_mv = base3*500
-echo "level_lo_mv = $&level_lo_mv"
-echo "level_hi_mv = $&level_hi_mv"
+let stair_step_01_mv = 1000*(out1 - out0)*(tout1 - tout0)/((tout1 - tout0) - (ref1 - ref0))
+let stair_step_12_mv = 1000*(out2 - out1)*(tout2 - tout1)/((tout2 - tout1) - (ref2 - ref1))
+let stair_step_23_mv = 1000*(out3 - out2)*(tout3 - tout2)/((tout3 - tout2) - (ref3 - ref2))
+let stair_step_min_mv = min(min(stair_step_01_mv, stair_step_12_mv), stair_step_23_mv)
+let tia_step_min_mv = 1000*min(min(tout1 - tout0, tout2 - tout1), tout3 - tout2)
+echo "stair_step_01_mv = $&stair_step_01_mv"
+echo "stair_step_12_mv = $&stair_step_12_mv"
+echo "stair_step_23_mv = $&stair_step_23_mv"
+echo "stair_step_min_mv = $&stair_step_min_mv"
+echo "tia_step_min_mv = $&tia_step_min_mv"
 let ref_settled = (tout0+tout1+tout2+tout3)/4
 let draw = $tap_op - (tap0+tap1+tap2+tap3)/4
 echo "ref_settled_v = $&ref_settled"
