@@ -4,8 +4,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/stimulus/eye.inc build/stimulus/function.inc
 PYTHON ?= python3
 
-.PHONY: all netlists stimulus test signoff eye clean
-all: netlists cosim stimulus
+.PHONY: all netlists stimulus layout pictures test signoff eye clean
+all: netlists cosim stimulus layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -15,6 +15,28 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@test -s $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/detector.gds build/layout/tia.gds
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@
+
+# Magic writes rppd without EXTBlock.
+build/layout/tia.gds: layout/tia.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/tia.log 2>&1 || { tail -20 build/layout/tia.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+pictures: $(LAYOUTS)
+	$(PYTHON_EXE) layout/picture.py build/layout/detector.gds layout/detector.png
+	$(PYTHON_EXE) layout/picture.py build/layout/tia.gds layout/tia.png
 
 # PYTHON PACKAGES
 PACKAGES := build/requirements.stamp
@@ -47,4 +69,4 @@ eye: all
 	signoff sim signoff/vilrect.toml eye --corner tt
 
 clean:
-	rm -rf build/xschem build/stimulus build/cosim build/signoff $(PACKAGES)
+	rm -rf build/xschem build/stimulus build/cosim build/signoff build/layout $(PACKAGES)

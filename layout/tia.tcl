@@ -1,0 +1,157 @@
+# Run from the project root: magic -dnull -noconsole -rcfile KIT_MAGICRC layout/tia.tcl
+# The GDS then needs EXTBlock over the rppd resistors (layout/extblock.py).
+
+# SIZES (um)
+set nmos_width 10.0
+set nmos_length 0.13
+set nmos_fingers 10
+set rd_width 10.0
+set rd_length 3.0
+set rf_width 5.0
+set rf_length 4.0
+
+# in and fb meet the detector's col bar at x = 0 over this span
+set edge_low -3.2
+set edge_high 11.2
+
+cellname create tia
+load tia
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Places a generated device with its own origin at x y
+proc place {generator name x y args} {
+    box 0 0 0 0
+    magic::gencell $generator $name {*}$args
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    box 0 0 0 0
+    getcell $def child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+
+# Column of via cuts on a metal2 bar, up to metal3
+proc via2_on {x1 y1 x2 y2} {
+    rect via2 $x1 $y1 $x2 $y2
+}
+
+# GEOMETRY OF THE GENERATED DEVICES
+# Finger pitch, gate bars and guard ring of sg13_lv_nmos, and the heads of rppd,
+# as the kit's Magic generators draw them.
+set pitch [expr {$nmos_length + 0.38}]
+set half_fingers [expr {$nmos_fingers * $pitch / 2.0}]
+set nmos_half_x [expr {$half_fingers + 0.69}]
+set nmos_half_y [expr {$nmos_width / 2.0 + 0.77}]
+set strip_end [expr {$nmos_width / 2.0 - 0.135}]
+set gate_bar_low [expr {$nmos_width / 2.0 + 0.12}]
+set gate_bar_high [expr {$nmos_width / 2.0 + 0.32}]
+set ring_low [expr {$nmos_width / 2.0 + 0.51}]
+
+proc head_y {length} { return [expr {$length / 2.0 + 0.24}] }
+
+# NMOS
+set gate_x1 2.4
+set gate_x2 3.0
+set mx [expr {$gate_x2 + 0.6 + $nmos_half_x}]
+set my 3.0
+place sg13g2::sg13_lv_nmos m1 $mx $my w $nmos_width l $nmos_length nf $nmos_fingers guard 1 conn_gates 1
+
+# Gate bars on metal2 to a column at the left, then up to the in piece
+rect m2 $gate_x1 [expr {$my - $gate_bar_high}] $gate_x2 [expr {$my + $gate_bar_high}]
+foreach side {-1 1} {
+    set y1 [expr {$my + $side * $gate_bar_low}]
+    set y2 [expr {$my + $side * $gate_bar_high}]
+    rect m2 $gate_x1 [expr {min($y1, $y2)}] [expr {$mx - $half_fingers + 0.2}] [expr {max($y1, $y2)}]
+}
+rect m3 $gate_x1 -1.3 $gate_x2 0.3
+rect via2 [expr {$gate_x1 + 0.1}] -1.2 [expr {$gate_x2 - 0.1}] -0.5
+rect via3 [expr {$gate_x1 + 0.1}] -0.4 [expr {$gate_x2 - 0.1}] 0.2
+rect m4 0 $edge_low $gate_x2 2.0
+
+# Sources (even strips, both ends) on the vss bar, drains on the out bar
+set vss_low [expr {$my - $strip_end + 0.3}]
+set vss_high [expr {$my - 0.6}]
+set out_low [expr {$my + 0.6}]
+set out_high [expr {$my + $strip_end - 0.3}]
+for {set k 0} {$k <= $nmos_fingers} {incr k} {
+    set x [expr {$mx + ($k - $nmos_fingers / 2.0) * $pitch}]
+    if {$k % 2 == 0} {
+        via2_on [expr {$x - 0.1}] [expr {$vss_low + 0.1}] [expr {$x + 0.1}] [expr {$vss_high - 0.1}]
+    } else {
+        via2_on [expr {$x - 0.1}] [expr {$out_low + 0.1}] [expr {$x + 0.1}] [expr {$out_high - 0.1}]
+    }
+}
+set nmos_left [expr {$mx - $half_fingers - 0.2}]
+set nmos_right [expr {$mx + $nmos_half_x + 0.3}]
+
+# Guard ring to vss through a metal1 apron on its right side. An apron along
+# the lower side would widen the ring beside the gate bar (M1.e).
+set ring_x [expr {$half_fingers + 0.43}]
+set apron_x1 [expr {$mx + $ring_x}]
+set apron_x2 [expr {$apron_x1 + 0.9}]
+set apron_low [expr {$my - $ring_low - 0.16}]
+set apron_high [expr {$my - 1.0}]
+rect m1 $apron_x1 $apron_low $apron_x2 $apron_high
+rect m2 [expr {$apron_x1 + 0.1}] $apron_low $apron_x2 $apron_high
+rect via1 [expr {$apron_x1 + 0.25}] [expr {$apron_low + 0.2}] [expr {$apron_x2 - 0.1}] [expr {$my - 3.0}]
+rect via2 [expr {$apron_x1 + 0.25}] [expr {$my - 2.8}] [expr {$apron_x2 - 0.1}] [expr {$apron_high - 0.1}]
+
+# RD
+set rdx [expr {$nmos_right + 0.6 + $rd_width / 2.0 + 0.2}]
+set rdy [expr {$out_low + 1.4 + [head_y $rd_length]}]
+place sg13g2::rppd rd $rdx $rdy w $rd_width l $rd_length bar 0 guard 0
+set rd_left [expr {$rdx - $rd_width / 2.0 + 0.1}]
+set rd_right [expr {$rdx + $rd_width / 2.0 - 0.1}]
+set rd_out [expr {$rdy - [head_y $rd_length]}]
+set rd_vdd [expr {$rdy + [head_y $rd_length]}]
+via2_on $rd_left [expr {$rd_out - 0.1}] $rd_right [expr {$rd_out + 0.1}]
+via2_on $rd_left [expr {$rd_vdd - 0.1}] $rd_right [expr {$rd_vdd + 0.1}]
+
+# RF above the NMOS
+set rfx $mx
+set rfy [expr {$my + $nmos_half_y + 0.6 + [head_y $rf_length] + 0.37}]
+place sg13g2::rppd rf $rfx $rfy w $rf_width l $rf_length bar 0 guard 0
+set rf_left [expr {$rfx - $rf_width / 2.0 + 0.1}]
+set rf_right [expr {$rfx + $rf_width / 2.0 - 0.1}]
+set rf_out [expr {$rfy - [head_y $rf_length]}]
+set rf_fb [expr {$rfy + [head_y $rf_length]}]
+via2_on $rf_left [expr {$rf_out - 0.1}] $rf_right [expr {$rf_out + 0.1}]
+via2_on $rf_left [expr {$rf_fb - 0.1}] $rf_right [expr {$rf_fb + 0.1}]
+rect m3 $rf_left [expr {$rf_fb - 0.3}] $rf_right [expr {$rf_fb + 0.9}]
+rect via3 $rf_left [expr {$rf_fb + 0.3}] $rf_right [expr {$rf_fb + 0.8}]
+
+# NETS
+set right_edge [expr {$rdx + $rd_width / 2.0 + 1.5}]
+# out: drains, RD's lower head and RF's lower head
+rect m3 $nmos_left $out_low $nmos_right $out_high
+rect m3 $nmos_right [expr {$rd_out - 0.3}] $rd_right [expr {$rd_out + 0.3}]
+rect m3 $rf_left $out_high $rf_right [expr {$rf_out + 0.3}]
+# vss: sources and the guard ring apron
+rect m3 $nmos_left $apron_low $right_edge $vss_high
+# vdd: RD's upper head
+rect m3 $rd_left [expr {$rd_vdd - 0.3}] $right_edge [expr {$rd_vdd + 0.3}]
+# fb: RF's upper head back to the edge
+rect m4 0 [expr {$rf_fb + 0.2}] $rf_right [expr {$rf_fb + 0.9}]
+rect m4 0 3.0 2.0 [expr {$rf_fb + 0.9}]
+
+# PORTS
+proc port_label {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+port_label in m4 1.0 [expr {$edge_low + 0.5}]
+port_label fb m4 1.0 [expr {$edge_high - 0.5}]
+port_label out m3 [expr {$nmos_right - 0.3}] [expr {($out_low + $out_high) / 2.0}]
+port_label vdd m3 [expr {$right_edge - 0.3}] $rd_vdd
+port_label vss m3 [expr {$right_edge - 0.3}] [expr {$vss_high - 0.5}]
+
+select top cell
+puts "tia bounding box: [box values]"
+file mkdir build/layout
+gds write build/layout/tia.gds
+quit -noprompt
