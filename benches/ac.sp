@@ -7,10 +7,12 @@ Vilrect bandwidth from the collector node to the differential output
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 xdetector inp inn col rep 0 detector
-xtia vdd 0 col tout feedback tia
+* The TIA has a supply branch of its own, so that its device current can be
+* read from terminals, since the extracted core renumbers its devices.
+vtia vdd vdd_tia dc 0
+xtia vdd_tia 0 col tout feedback tia
 vdetector feedback col dc 0
 xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision baseband
-cwire_col col 0 4f
 iin 0 col dc 0 ac 1
 venvelope envelope 0 dc 0
 cloadp outp 0 50f
@@ -34,7 +36,7 @@ op
 * DC STACK
 let collector_v = v(col)
 let tail_headroom_v = v(xbaseband.xconverter.tail)
-let tia_device_ma = @n.xtia.xm1.nsg13_lv_nmos[ids]*1000
+let tia_device_ma = (i(vtia) - i(vdetector))*1000
 echo "collector_v = $&collector_v"
 echo "tail_headroom_v = $&tail_headroom_v"
 echo "tia_device_ma = $&tia_device_ma"
@@ -44,7 +46,7 @@ let extra = -1.05*i(vdetector)
 set extra = "$&extra"
 alter iin dc = $extra
 op
-let tia_device_top_ma = @n.xtia.xm1.nsg13_lv_nmos[ids]*1000
+let tia_device_top_ma = (i(vtia) - i(vdetector))*1000
 echo "tia_device_top_ma = $&tia_device_top_ma"
 alter iin dc = 0
 ac dec 40 1e6 100e9

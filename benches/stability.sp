@@ -10,7 +10,6 @@ rsupply supply vdd 0.2
 xdetector inp inn col rep 0 detector
 xtia vdd 0 col tout feedback tia
 xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision baseband
-cwire_col col 0 4f
 vprobe feedback col dc 0 ac {probe_v}
 iprobe 0 feedback dc 0 ac {probe_i}
 venvelope envelope 0 dc 0

@@ -11,7 +11,6 @@ rsupply supply vdd 0.2
 xdetector inp inn col rep 0 detector
 xtia vdd 0 col tout feedback tia
 xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision baseband
-cwire_col col 0 4f
 vdetector feedback col dc 0
 venvelope envelope 0 dc 0
 cloadp outp 0 50f

@@ -4,8 +4,6 @@
 xdetector inp inn col rep vss detector
 xtia vdd vss col tout col tia
 xbaseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision baseband
-* The collector net is a short abutting wire between detector and TIA.
-cwire_col col vss 4f
 .ends
 
 * Everything behind the TIA output. Benches that break the TIA loop or drive
