@@ -3,20 +3,24 @@
 # PATTERN
 # Two rows of 12 units between dummies. A is inp, B is inn, R the replica.
 # Each row is a palindrome and the upper row swaps A and B, so the centroids
-# of A, B and R all fall on the array's centre.
+# of A, B and R all fall on the array's centre. The replica takes the ends of
+# the rows, which keeps the collector bus as short as the 16 A and B units.
 set rows {
-    {A B R R B A A B R R B A}
-    {B A R R A B B A R R A B}
+    {R R A B B A A B B A R R}
+    {R R B A A B B A A B R R}
 }
 
 # SIZES (um)
 set pitch 6.7
 set row_gap 8.0
 set base_width 0.8
-set col_width 1.5
-set col_offset 2.45
+set col_width 0.5
+set col_offset 1.21
 set ring_gap 0.6
 set ring_width 1.0
+# Span of the col bar, where the TIA's in and fb meet it
+set col_bar_low -3.2
+set col_bar_high 11.2
 
 # Base channel between the rows, from the lower row up. The replica line
 # shields inp from inn, whose antiphase coupling would count twice.
@@ -63,6 +67,15 @@ proc drop_to_m3 {x0 y0 flip y_strip y_via} {
     unit_rect via2 $x0 $y0 $flip [expr {$xc - 0.18}] [expr {min($near, $far)}] [expr {$xc + 0.18}] [expr {max($near, $far)}]
 }
 
+# Stacked vias from the collector strip straight up to the metal5 bus. Each
+# pad is the smallest square of minimum metal area (0.144 um2), and the metal2
+# pad keeps its 0.21 um from the emitter bar.
+proc stack_to_m5 {x0 y0 flip y_via} {
+    foreach layer {via1 via2 via3 via4} {
+        unit_rect $layer $x0 $y0 $flip -0.2 [expr {$y_via - 0.2}] 0.2 [expr {$y_via + 0.2}]
+    }
+}
+
 set columns [expr {[llength [lindex $rows 0]] + 2}]
 set x_last [expr {($columns - 1) * $pitch}]
 
@@ -90,7 +103,7 @@ for {set r 0} {$r < 2} {incr r} {
             # Replica collector strapped to its base beside the emitter
             unit_rect m1 $x0 $y0 $flip 0.8 -1.26 1.5 1.26
         } else {
-            drop_to_m3 $x0 $y0 $flip 1.0 $col_offset
+            stack_to_m5 $x0 $y0 $flip $col_offset
         }
     }
 }
@@ -134,26 +147,45 @@ for {set r 0} {$r < 2} {incr r} {
 }
 
 # COLLECTOR
-# One line in each outer channel, joined on metal4 at the edge where col leaves
-set first_active [expr {$pitch - 1.0}]
-set col_edge [expr {$ring_right + $ring_width + 2.0}]
-set col_join [expr {$col_edge - 1.0}]
+# One metal5 line over each row's collector strips, joined just past the last
+# A and B column and led out along the middle of the array to the col bar. The
+# bar spans the whole edge that the TIA's in and fb meet.
+set active_columns {}
+set replica_columns {}
+set pattern [concat D [lindex $rows 0] D]
+for {set c 0} {$c < $columns} {incr c} {
+    switch [lindex $pattern $c] {
+        A - B { lappend active_columns $c }
+        R { lappend replica_columns $c }
+    }
+}
+set first_active [expr {[lindex $active_columns 0] * $pitch}]
+set last_active [expr {[lindex $active_columns end] * $pitch}]
+set col_join [expr {$last_active + $pitch / 2.0}]
+set col_edge [expr {$ring_right + $ring_width + 0.6}]
 set half [expr {$col_width / 2.0}]
 set col_bottom [expr {-$col_offset}]
 set col_top [expr {$row_gap + $col_offset}]
+set col_middle [expr {$row_gap / 2.0}]
 foreach y [list $col_bottom $col_top] {
-    rect m3 $first_active [expr {$y - $half}] $col_edge [expr {$y + $half}]
-    rect via3 [expr {$col_join - 0.7}] [expr {$y - 0.5}] [expr {$col_join + 0.7}] [expr {$y + 0.5}]
+    rect m5 [expr {$first_active - 0.3}] [expr {$y - $half}] [expr {$col_join + $half}] [expr {$y + $half}]
 }
-rect m4 [expr {$col_edge - 2.0}] [expr {$col_bottom - $half}] $col_edge [expr {$col_top + $half}]
+rect m5 [expr {$col_join - $half}] [expr {$col_bottom - $half}] [expr {$col_join + $half}] [expr {$col_top + $half}]
+rect m5 $col_join [expr {$col_middle - $half}] $col_edge [expr {$col_middle + $half}]
+rect via4 [expr {$col_edge - 0.42}] [expr {$col_middle - 0.18}] [expr {$col_edge - 0.06}] [expr {$col_middle + 0.18}]
+rect m4 [expr {$col_edge - 0.48}] $col_bar_low $col_edge $col_bar_high
 
 # BASE AND REPLICA LINES
 set line_start [expr {$ring_left - $ring_width - 1.5}]
-set line_end [expr {$x_last - $pitch + 1.0}]
+# inp and inn end together at the last A and B column, rep at the last R column
+array set line_end [list \
+    inp [expr {$last_active + 1.0}] \
+    inn [expr {$last_active + 1.0}] \
+    rep [expr {[lindex $replica_columns end] * $pitch + 1.0}]]
 set half [expr {$base_width / 2.0}]
 foreach net {inp rep inn} {
     set y $line_y($net)
-    rect m3 $line_start [expr {$y - $half}] $line_end [expr {$y + $half}]
+    rect m3 $line_start [expr {$y - $half}] $line_end($net) [expr {$y + $half}]
 }
 
 # PORTS
@@ -164,7 +196,7 @@ proc port_label {name layer x y} {
 foreach net {inp rep inn} {
     port_label $net m3 [expr {$line_start + 0.5}] $line_y($net)
 }
-port_label col m4 [expr {$col_edge - 1.0}] [expr {$row_gap / 2.0}]
+port_label col m4 [expr {$col_edge - 0.24}] [expr {$col_middle + 2.0}]
 port_label vss m2 [expr {$ring_left + 0.3}] 0
 
 select top cell

@@ -48,30 +48,31 @@ set half_fingers [expr {$nmos_fingers * $pitch / 2.0}]
 set nmos_half_x [expr {$half_fingers + 0.69}]
 set nmos_half_y [expr {$nmos_width / 2.0 + 0.77}]
 set strip_end [expr {$nmos_width / 2.0 - 0.135}]
-set gate_bar_low [expr {$nmos_width / 2.0 + 0.12}]
-set gate_bar_high [expr {$nmos_width / 2.0 + 0.32}]
+# Upper gate bar, 0.16 um of metal1 when drawn with viagate 0
+set gate_bar_middle [expr {$nmos_width / 2.0 + 0.22}]
 set ring_low [expr {$nmos_width / 2.0 + 0.51}]
 
 proc head_y {length} { return [expr {$length / 2.0 + 0.24}] }
 
 # NMOS
-set gate_x1 2.4
-set gate_x2 3.0
-set mx [expr {$gate_x2 + 0.6 + $nmos_half_x}]
+# Gate bars on metal1 only, with in taken from the upper one. The source and
+# drain straps cover 90% of the fingers, which leaves room for in's metal2
+# above them. The lower gate bar stays, since without it (botc 0) the generator
+# draws the guard ring too close to the gates (pSD.j).
+set mx [expr {0.6 + $nmos_half_x}]
 set my 3.0
-place sg13g2::sg13_lv_nmos m1 $mx $my w $nmos_width l $nmos_length nf $nmos_fingers guard 1 conn_gates 1
+place sg13g2::sg13_lv_nmos m1 $mx $my w $nmos_width l $nmos_length nf $nmos_fingers guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
 
-# Gate bars on metal2 to a column at the left, then up to the in piece
-rect m2 $gate_x1 [expr {$my - $gate_bar_high}] $gate_x2 [expr {$my + $gate_bar_high}]
-foreach side {-1 1} {
-    set y1 [expr {$my + $side * $gate_bar_low}]
-    set y2 [expr {$my + $side * $gate_bar_high}]
-    rect m2 $gate_x1 [expr {min($y1, $y2)}] [expr {$mx - $half_fingers + 0.2}] [expr {max($y1, $y2)}]
+# in: one via at the left end of the gate bar, then metal2 over the guard
+# ring to a stacked pad at the edge
+set in_y [expr {$my + $gate_bar_middle}]
+set gate_end [expr {$mx - $half_fingers}]
+rect m1 $gate_end [expr {$in_y - 0.105}] [expr {$gate_end + 0.3}] [expr {$in_y + 0.105}]
+rect via1 $gate_end [expr {$in_y - 0.1}] [expr {$gate_end + 0.3}] [expr {$in_y + 0.1}]
+rect m2 0 [expr {$in_y - 0.1}] [expr {$gate_end + 0.3}] [expr {$in_y + 0.1}]
+foreach layer {via2 via3} {
+    rect $layer 0 [expr {$in_y - 0.2}] 0.4 [expr {$in_y + 0.2}]
 }
-rect m3 $gate_x1 -1.3 $gate_x2 0.3
-rect via2 [expr {$gate_x1 + 0.1}] -1.2 [expr {$gate_x2 - 0.1}] -0.5
-rect via3 [expr {$gate_x1 + 0.1}] -0.4 [expr {$gate_x2 - 0.1}] 0.2
-rect m4 0 $edge_low $gate_x2 2.0
 
 # Sources (even strips, both ends) on the vss bar, drains on the out bar
 set vss_low [expr {$my - $strip_end + 0.3}]
@@ -112,40 +113,49 @@ set rd_vdd [expr {$rdy + [head_y $rd_length]}]
 via2_on $rd_left [expr {$rd_out - 0.1}] $rd_right [expr {$rd_out + 0.1}]
 via2_on $rd_left [expr {$rd_vdd - 0.1}] $rd_right [expr {$rd_vdd + 0.1}]
 
-# RF above the NMOS
+# RF above the NMOS, its lower head on fb and its upper head on out. The
+# heads get no metal2 from the generator, only a via stack at one end.
 set rfx $mx
 set rfy [expr {$my + $nmos_half_y + 0.6 + [head_y $rf_length] + 0.37}]
-place sg13g2::rppd rf $rfx $rfy w $rf_width l $rf_length bar 0 guard 0
+place sg13g2::rppd rf $rfx $rfy w $rf_width l $rf_length bar 0 guard 0 vias 0
 set rf_left [expr {$rfx - $rf_width / 2.0 + 0.1}]
 set rf_right [expr {$rfx + $rf_width / 2.0 - 0.1}]
-set rf_out [expr {$rfy - [head_y $rf_length]}]
-set rf_fb [expr {$rfy + [head_y $rf_length]}]
-via2_on $rf_left [expr {$rf_out - 0.1}] $rf_right [expr {$rf_out + 0.1}]
-via2_on $rf_left [expr {$rf_fb - 0.1}] $rf_right [expr {$rf_fb + 0.1}]
-rect m3 $rf_left [expr {$rf_fb - 0.3}] $rf_right [expr {$rf_fb + 0.9}]
-rect via3 $rf_left [expr {$rf_fb + 0.3}] $rf_right [expr {$rf_fb + 0.8}]
+set rf_fb [expr {$rfy - [head_y $rf_length]}]
+set rf_out [expr {$rfy + [head_y $rf_length]}]
+set rf_head_end [expr {$rf_width / 2.0 - 0.02}]
+foreach layer {via1 via2 via3} {
+    rect $layer [expr {$rfx - $rf_head_end}] [expr {$rf_fb - 0.2}] [expr {$rfx - $rf_head_end + 0.4}] [expr {$rf_fb + 0.2}]
+}
+foreach layer {via1 via2} {
+    rect $layer [expr {$rfx + $rf_head_end - 0.4}] [expr {$rf_out - 0.2}] [expr {$rfx + $rf_head_end}] [expr {$rf_out + 0.2}]
+}
 
 # NETS
 set right_edge [expr {$rdx + $rd_width / 2.0 + 1.5}]
-# out: drains, RD's lower head and RF's lower head
+# out: drains, RD's lower head, and RF's upper head down its right side
 rect m3 $nmos_left $out_low $nmos_right $out_high
 rect m3 $nmos_right [expr {$rd_out - 0.3}] $rd_right [expr {$rd_out + 0.3}]
-rect m3 $rf_left $out_high $rf_right [expr {$rf_out + 0.3}]
+set out_x [expr {$rfx + $rf_width / 2.0 + 0.3}]
+rect m3 [expr {$rfx + $rf_head_end - 0.4}] [expr {$rf_out - 0.2}] [expr {$out_x + 0.4}] [expr {$rf_out + 0.2}]
+rect m3 $out_x $out_high [expr {$out_x + 0.4}] [expr {$rf_out + 0.2}]
 # vss: sources and the guard ring apron
 rect m3 $nmos_left $apron_low $right_edge $vss_high
 # vdd: RD's upper head
 rect m3 $rd_left [expr {$rd_vdd - 0.3}] $right_edge [expr {$rd_vdd + 0.3}]
-# fb: RF's upper head back to the edge
-rect m4 0 [expr {$rf_fb + 0.2}] $rf_right [expr {$rf_fb + 0.9}]
-rect m4 0 3.0 2.0 [expr {$rf_fb + 0.9}]
+# fb: RF's lower head to the edge on metal4
+rect m4 0 [expr {$rf_fb - 0.2}] [expr {$rfx - $rf_head_end + 0.4}] [expr {$rf_fb + 0.2}]
+
+if {$in_y < $edge_low || $rf_fb > $edge_high} {
+    error "in or fb leaves the span of the detector's col bar"
+}
 
 # PORTS
 proc port_label {name layer x y} {
     box ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
 }
-port_label in m4 1.0 [expr {$edge_low + 0.5}]
-port_label fb m4 1.0 [expr {$edge_high - 0.5}]
+port_label in m4 0.2 $in_y
+port_label fb m4 0.2 $rf_fb
 port_label out m3 [expr {$nmos_right - 0.3}] [expr {($out_low + $out_high) / 2.0}]
 port_label vdd m3 [expr {$right_edge - 0.3}] $rd_vdd
 port_label vss m3 [expr {$right_edge - 0.3}] [expr {$vss_high - 0.5}]
