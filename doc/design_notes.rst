@@ -168,3 +168,61 @@ same code and an offset within 0.1 uV of the gear run. With gear and a
 step of 1 ps instead, the staircase steps fell by 3%. The ``eye``, ``trim``
 and ``function`` benches now use the trapezoidal rule, and ``startup`` keeps
 gear for its supply ramps.
+
+Power-up stalls under mismatch
+------------------------------
+
+A power-up run of the whole circuit with no carrier, at ``ss_cold`` with the
+trapezoidal rule at a relative tolerance of 1e-3, stopped with a time step too
+small in one of 40 mismatch samples of the third draw (sample 30031, 10.6 ns
+after the start of a 10 ns supply ramp, in a replica unit). The same sample
+stopped at the same time with self-heating off in all 24 units, and finished
+with gear at 1e-3 or with the trapezoidal rule at 1e-4. The cause is the
+undamped trapezoidal rule on the stiff exponential junctions while the bias
+starts, not self-heating. A trapezoidal rule damped with ``xmu=0.45`` cured
+that sample but stopped another (sample 50004 of the fifth draw, on the
+extracted core), so we did not take it.
+
+The ``trim`` bench no longer powers up. It starts from the settled
+no-carrier operating point with the search's short wait, which also cuts its
+time from about 2.5 minutes to about 35 s a seed. Power-up under mismatch is
+the ``startup`` bench's, which runs gear at 1e-4, and a second draw of its
+10 ns ramp over 40 seeds at ``ss_cold`` is a make target. The ``function``
+bench powers up with the trapezoidal rule, since its carrier needs it, and
+it has no mismatch samples.
+
+Staircase steps at the output
+-----------------------------
+
+The staircase of the ``eye`` bench holds each level for 1.5 ns while the
+reference low-pass, with its 16 ns time constant, creeps up after the TIA
+output. Measured at the differential output, the steps at tt came out as
+39.0, 35.0 and 30.3 mV, where the eye gave a ratio of 0.96. The bench now
+scales each output step by the TIA output step over the converter input step,
+which gives the step that a reference held at the data mean would see (44.3,
+43.9 and 42.4 mV in the same run, schematic). These staircase steps only
+serve the mismatch spread. The rows still come from the eye.
+
+Detector base lines
+-------------------
+
+The first drawing of the detector ran the inp and inn base lines side by side
+in the channel between the two rows. Their antiphase coupling of 14 fF counts
+twice at the carrier, and the detector's own block bench gave a step of
+4.7 uA at ``ss_hot`` on the extracted cell. The replica's line now runs
+between them as a shield, which leaves 3.0 fF between inp and inn.
+
+Layout traps
+------------
+
+- Magic's ``erase psc`` also erases plain Metal1 in the box, so the
+  substrate ring is painted as four strips after the stubs.
+- ``magic::gencell`` returns a status, not the instance. The script finds the
+  cell by its definition, deletes the instance and places the cell with
+  ``getcell``. Generated cells are centred on their origin.
+- Metal beside the gate bar of the generated NMOS guard ring breaks M1.e, so
+  the ring reaches vss through a Metal1 apron on its far side.
+- Magic writes rppd without EXTBlock (111/0). ``layout/extblock.py`` adds it
+  over each rppd with the extent of its pSD, as in the kit's own cell.
+- The generator names its rppd cells with random suffixes, so the TIA's GDS
+  differs from build to build in its cell names only.
