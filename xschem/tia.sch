@@ -4,20 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {RD 85 ohm: all the TIA current comes through it,
-so the drop stays near 0.4 V at 1.2 V} 60 -260 0 0 0.3 0.3 {}
+T {RD 72 ohm: 2.1 mA in M1 at ss_hot for a loop gain near 1.5.
+A larger RD starves M1 at 1.08 V and gives back the gain in bandwidth} 60 -260 0 0 0.3 0.3 {}
 T {RF 222 ohm, Z_T near 130 ohm at tt.
 Carries 2 Ic0 = 1 mA, so the output sits 0.22 V above the input} 260 -120 0 0 0.3 0.3 {}
 T {The loop closes outside the cell (fb to in) so that a stability probe can break it
 } 260 120 0 0 0.3 0.3 {}
-T {100 um at 1.9 mA keeps Vgs, and so the collector node,
-near 0.6 V at ss_cold while gm sets a loop gain near 2} 60 60 0 0 0.3 0.3 {}
+T {100 um at 2.1 mA keeps the collector node near 0.65 V at ss_cold.
+Wider gains gm but its gate and Miller capacitance cost more bandwidth} 60 60 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -240 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -200 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -160 0 0 {name=p3 lab=in}
 C {iopin.sym} -200 -120 0 0 {name=p4 lab=out}
 C {iopin.sym} -200 -80 0 0 {name=p5 lab=fb}
-C {sg13g2_pr/rppd.sym} 40 -180 0 0 {name=RD w=10e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 40 -180 0 0 {name=RD w=10e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 -210 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 40 -150 0 0 {name=l2 sig_type=std_logic lab=out}
 C {sg13g2_pr/rppd.sym} 240 -80 0 0 {name=RF w=5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
