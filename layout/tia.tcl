@@ -6,7 +6,7 @@ set nmos_width 10.0
 set nmos_length 0.13
 set nmos_fingers 10
 set rd_width 10.0
-set rd_length 3.0
+set rd_length 2.5
 set rf_width 5.0
 set rf_length 4.0
 
