@@ -37,12 +37,12 @@ def noise_split(values):
         if "_" in device.split(".")[-1]:
             continue
         parts = device.split(".")
-        if "xdut" not in parts:
-            power["bench"] += value**2
-        elif "xdetector" in parts:
+        if "xdetector" in parts:
             power["detector"] += value**2
-        else:
+        elif "xtia" in parts or "xbaseband" in parts:
             power["other_native"] += value**2
+        else:
+            power["bench"] += value**2
     power["mos_and_poly_resistors"] = total - sum(power.values())
     return power
 
@@ -54,7 +54,7 @@ def settle_start(folder):
                ("balun_gain", "ic0_ua", "level_0_mv", "level_1_mv", "level_2_mv", "level_3_mv", "level_error_pct",
                 "stair_step_min_mv", "ref_settled_v", "vbias_settled_v")}
     nodes = node_voltages(os.path.join(folder, "nodes.txt"))
-    nodes["xdut.xbaseband.ref"] = settled["ref_settled_v"]
+    nodes["xbaseband.ref"] = settled["ref_settled_v"]
     amplitudes = "".join(f".param a{index}={printed(log, f'amplitude_{index}'):.6g}\n" for index in range(4))
     with open(os.path.join(folder, "amplitudes.inc"), "w") as file:
         file.write(amplitudes)

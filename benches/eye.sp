@@ -8,7 +8,7 @@ Vilrect eye, second part: PRBS PAM-4 eye from settled filters, noise with no car
 * An .ic alone defeats source stepping in this circuit, so the start also
 * carries a node set from the first deck's settled point.
 .param stair=0 idraw=0
-.ic v(xdut.xbaseband.ref)={ref_ic} v(vbias)={vbias_ic}
+.ic v(xbaseband.ref)={ref_ic} v(vbias)={vbias_ic}
 
 .control
 set num_threads=1

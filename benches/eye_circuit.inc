@@ -3,10 +3,16 @@
 vstair stair 0 pwl(0 0 1.5n 0 1.52n 1 3n 1 3.02n 2 4.5n 2 4.52n 3 6n 3)
 benvelope envelope 0 v = carrier(v(sym)*(1-stair) + v(stair)*stair)
 
-* SUPPLY AND DUT
+* SUPPLY AND CIRCUIT
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
-xdut vdd 0 inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision vilrect
+* The top level is built from its three parts as the assembly has it, with a
+* probe in the TIA loop that reads the detector current, because the drawn
+* detector's units carry no names to probe.
+xdetector inp inn col rep 0 detector
+xtia vdd 0 col tout feedback tia
+vdetector feedback col dc 0
+xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision baseband
 cloadp outp 0 50f
 cloadn outn 0 50f
 

@@ -8,15 +8,12 @@ vsym sym 0 dc 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.tout) v(xdut.xbaseband.ref) v(inp) v(inn) i(vtap) v(vbias)
+save v(outp) v(outn) v(tout) v(xbaseband.ref) v(inp) v(inn) i(vtap) v(vbias) i(vdetector)
 
 * NO-CARRIER POINT
-save @q.xdut.xdetector.xq1.qnpn13g2[ic] @q.xdut.xdetector.xq2.qnpn13g2[ic] @q.xdut.xdetector.xq3.qnpn13g2[ic]
-save @q.xdut.xdetector.xq4.qnpn13g2[ic] @q.xdut.xdetector.xq5.qnpn13g2[ic] @q.xdut.xdetector.xq6.qnpn13g2[ic]
-save @q.xdut.xdetector.xq7.qnpn13g2[ic] @q.xdut.xdetector.xq8.qnpn13g2[ic]
 op
 set tap_op = "$&i(vtap)"
-let ic0 = @q.xdut.xdetector.xq1.qnpn13g2[ic] + @q.xdut.xdetector.xq2.qnpn13g2[ic] + @q.xdut.xdetector.xq3.qnpn13g2[ic] + @q.xdut.xdetector.xq4.qnpn13g2[ic] + @q.xdut.xdetector.xq5.qnpn13g2[ic] + @q.xdut.xdetector.xq6.qnpn13g2[ic] + @q.xdut.xdetector.xq7.qnpn13g2[ic] + @q.xdut.xdetector.xq8.qnpn13g2[ic]
+let ic0 = i(vdetector)/2
 let ic0_ua = ic0*1e6
 echo "ic0_ua = $&ic0_ua"
 
@@ -88,14 +85,14 @@ echo "level_error_pct = $&level_error_pct"
 * in the eye it holds the data mean. Each output step is therefore scaled by
 * the TIA output step over the converter input step.
 let vout = v(outp) - v(outn)
-meas tran tout0 avg v(xdut.tout) from=0.9n to=1.5n
-meas tran tout1 avg v(xdut.tout) from=2.4n to=3n
-meas tran tout2 avg v(xdut.tout) from=3.9n to=4.5n
-meas tran tout3 avg v(xdut.tout) from=5.4n to=6n
-meas tran ref0 avg v(xdut.xbaseband.ref) from=0.9n to=1.5n
-meas tran ref1 avg v(xdut.xbaseband.ref) from=2.4n to=3n
-meas tran ref2 avg v(xdut.xbaseband.ref) from=3.9n to=4.5n
-meas tran ref3 avg v(xdut.xbaseband.ref) from=5.4n to=6n
+meas tran tout0 avg v(tout) from=0.9n to=1.5n
+meas tran tout1 avg v(tout) from=2.4n to=3n
+meas tran tout2 avg v(tout) from=3.9n to=4.5n
+meas tran tout3 avg v(tout) from=5.4n to=6n
+meas tran ref0 avg v(xbaseband.ref) from=0.9n to=1.5n
+meas tran ref1 avg v(xbaseband.ref) from=2.4n to=3n
+meas tran ref2 avg v(xbaseband.ref) from=3.9n to=4.5n
+meas tran ref3 avg v(xbaseband.ref) from=5.4n to=6n
 meas tran out0 avg vout from=0.9n to=1.5n
 meas tran out1 avg vout from=2.4n to=3n
 meas tran out2 avg vout from=3.9n to=4.5n

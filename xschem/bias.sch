@@ -168,12 +168,17 @@ C {lab_pin.sym} 2140 3140 2 0 {name=l236 lab=g}
 C {lab_pin.sym} 2180 3110 0 0 {name=l237 lab=vdd}
 C {lab_pin.sym} 2180 3140 0 0 {name=l238 lab=vdd}
 T {2 units, drain held at rep} 2220 3080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MREPSINK w=8u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MREPSINK w=2.2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3370 0 0 {name=l243 lab=y}
 C {lab_pin.sym} -20 3400 2 0 {name=l244 lab=ncore}
 C {lab_pin.sym} 20 3430 0 0 {name=l245 lab=vss}
 C {lab_pin.sym} 20 3400 0 0 {name=l246 lab=vss}
-T {one core unit, sets rep = 22 x} 60 3340 0 0 0.15 0.15 {}
+T {0.28 of a core unit, the PTAT part of the feed} 60 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2880 3400 0 0 {name=RY w=0.5e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2880 3370 0 0 {name=l271 lab=y}
+C {lab_pin.sym} 2880 3430 0 0 {name=l272 lab=vss}
+T {47 kohm. y sits at the replica's Vbe, so RY adds a falling current
+that cancels the rise of the core's share, and Ic0 stays flat over temperature} 2940 3340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 3400 0 0 {name=MAMP2TAIL w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 3370 0 0 {name=l247 lab=tail}
 C {lab_pin.sym} 340 3400 2 0 {name=l248 lab=ncore}
