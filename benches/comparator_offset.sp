@@ -1,7 +1,7 @@
 Vilrect comparator input-referred offset, comparator and bias cell alone
 
-* The inputs sit at the output common mode of the converter and see its
-* 137 ohm loads and the 60 fF of output load and wire. A differential ramp
+* The inputs sit at the output common mode of the converter at ss_cold and see
+* its 137 ohm loads and the 60 fF of output load and wire. A differential ramp
 * of 0.1 mV a strobe crosses zero upwards and back. The offset is the mean
 * of the two crossings, which removes any memory of the last decision.
 .param vcm={vdd-0.26}
@@ -13,16 +13,8 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 xcomparator vdd 0 nbias inp inn strobe decision comparator
 xbias vdd 0 nbias pbias rep vbias bias
-* The eight replica units of the detector load rep as in the IP, with
-* self-heating off as the architecture allows for no-carrier benches.
-xreplica1 rep rep 0 0 npn13G2 Nx=1 selft=0
-xreplica2 rep rep 0 0 npn13G2 Nx=1 selft=0
-xreplica3 rep rep 0 0 npn13G2 Nx=1 selft=0
-xreplica4 rep rep 0 0 npn13G2 Nx=1 selft=0
-xreplica5 rep rep 0 0 npn13G2 Nx=1 selft=0
-xreplica6 rep rep 0 0 npn13G2 Nx=1 selft=0
-xreplica7 rep rep 0 0 npn13G2 Nx=1 selft=0
-xreplica8 rep rep 0 0 npn13G2 Nx=1 selft=0
+* The replica units are left out, since they stalled on some draws, and
+* nbias does not depend on rep.
 cdecision decision 0 5f
 
 * INPUT RAMP
@@ -39,7 +31,6 @@ vclock clock_source 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 rclock clock_source clock_in 1k
 xstrobe_buffer strobe clock_in vdd 0 sg13g2_buf_1
 
-* Gear, since with the trapezoidal rule the replica units stalled on some draws.
 .option method=gear reltol=1e-3 num_threads=1
 
 .control

@@ -115,35 +115,37 @@ C {lab_pin.sym} -20 1300 0 0 {name=l58 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 20 1330 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1300 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {clocked tail} -50 1345 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=MS1 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=MS1 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1270 0 1 {name=l61 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 240 1300 0 0 {name=l62 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 280 1330 0 1 {name=l63 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 280 1300 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {offset divided by the preamplifier
-gain of about 18} 210 1345 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=MS2 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 um2, offset divided by the
+preamplifier gain of about 18} 210 1345 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=MS2 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1270 0 1 {name=l65 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 500 1300 0 0 {name=l66 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 540 1330 0 1 {name=l67 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 540 1300 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1300 0 0 {name=MS3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1300 0 0 {name=MS3 w=2u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1270 0 1 {name=l69 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 760 1300 0 0 {name=l70 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 800 1330 0 1 {name=l71 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 800 1300 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {regeneration pairs} 730 1345 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1300 0 0 {name=MS4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {regeneration pairs, 2u/0.26u for
+four times the area of 1u/0.13u and
+half the share of a length error} 730 1345 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1300 0 0 {name=MS4 w=2u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1270 0 1 {name=l73 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 1020 1300 0 0 {name=l74 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 1060 1330 0 1 {name=l75 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1060 1300 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1300 0 0 {name=MS5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1300 0 0 {name=MS5 w=2u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1330 0 1 {name=l77 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 1280 1300 0 0 {name=l78 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 1320 1270 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 1300 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1300 0 0 {name=MS6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1300 0 0 {name=MS6 w=2u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1330 0 1 {name=l81 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 1540 1300 0 0 {name=l82 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 1580 1270 0 1 {name=l83 sig_type=std_logic lab=vdd}
