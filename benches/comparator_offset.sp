@@ -11,6 +11,9 @@ Vilrect comparator input-referred offset, comparator and bias cell alone
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
+* Some draws stopped with a time step too small on vdd at a strobe edge.
+* The bypass capacitor and reltol=1e-4 let them finish.
+csupply vdd 0 100p
 xcomparator vdd 0 nbias inp inn strobe decision comparator
 xbias vdd 0 nbias pbias rep vbias bias
 * The replica units are left out, since they stalled on some draws, and
@@ -31,7 +34,7 @@ vclock clock_source 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 rclock clock_source clock_in 1k
 xstrobe_buffer strobe clock_in vdd 0 sg13g2_buf_1
 
-.option method=gear reltol=1e-3 num_threads=1
+.option method=gear reltol=1e-4 num_threads=1
 
 .control
 set num_threads=1
