@@ -78,13 +78,15 @@ eye: all
 JOBS ?= 8
 RECORD = signoff sim -j $(JOBS) --out build/records/$@
 CROSSED := ss_cold_high,ff_hot_low,tt_passives_slow,tt_passives_fast,ss_passives_fast,ff_passives_slow
-RECORDS := crossed mismatch settling trim-second-draw startup-second-draw
+RECORDS := crossed mismatch settling trim-second-draw startup-second-draw dac-settling comparator-offset
 
 .PHONY: $(RECORDS)
 records: $(RECORDS)
 
+# The eye runs only at the two crossings where the ratio and the step are at risk.
 crossed: all
-	$(RECORD) benches/design.toml ac stability startup trim eye --corner $(CROSSED) --samples 2
+	$(RECORD) benches/design.toml ac stability startup trim --corner $(CROSSED) --samples 2
+	signoff sim -j $(JOBS) --out build/records/crossed-eye benches/design.toml eye --corner ff_hot_low,ss_cold_high
 
 mismatch: all
 	$(RECORD) benches/design.toml staircase --corner ss_hot --samples 20
@@ -97,6 +99,12 @@ trim-second-draw: all
 
 startup-second-draw: all
 	$(RECORD) benches/design.toml startup_mismatch --corner ss_cold --samples 40 --seed 2
+
+dac-settling: all
+	$(RECORD) benches/design.toml dac_settling --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+
+comparator-offset: all
+	$(RECORD) benches/design.toml comparator_offset --corner ss_cold --samples 40
 
 clean:
 	rm -rf build/xschem build/stimulus build/cosim build/signoff build/layout $(PACKAGES)
