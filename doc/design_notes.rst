@@ -105,9 +105,10 @@ With the first trim DAC in the assembly, the operating point needed source
 stepping, and with an ``.ic`` on the filter nodes it failed at every corner
 we tried. The DAC's switch drivers held a break-before-make pair of
 cross-coupled NOR gates for each bit, 144 devices in all. We replaced them
-with two inverters a bit, since the search waits 20 ns after each code change
-and the brief overlap of the switches settles well within it. The operating
-point now converges without stepping, and the eye deck seeds the start of its
+with two inverters a bit, on the assumption that the brief overlap of the
+switches would settle well within the 20 ns that the search waits after each
+code change. That assumption was wrong (see "Search errs by up to 3 mV"). The
+operating point now converges without stepping, and the eye deck seeds the start of its
 transient with a node set of the settled point, because an ``.ic`` alone
 defeats source stepping.
 
@@ -226,3 +227,102 @@ Layout traps
   over each rppd with the extent of its pSD, as in the kit's own cell.
 - The generator names its rppd cells with random suffixes, so the TIA's GDS
   differs from build to build in its cell names only.
+
+Search errs by up to 3 mV
+-------------------------
+
+On a second draw of seeds at ``ss_cold`` the residuals after the search spread
+from -3.2 to +2.8 mV, and several searches ended two to four codes off. The
+``dac_settling`` bench (whole circuit from the settled point, codes through kit
+buffers) showed the cause. With two inverters a bit, the vhi switch and the
+ground switch of a leg conducted together on every falling bit and pulled the
+span node vhi down by up to 75 mV. The span follower and the transconductor
+loops then took 20 to 30 ns to recover. Since vhi scales the whole output, the
+error grows with the distance from code 32. A 1 LSB step at ``ss_cold`` was
+still 1.29 LSB off 15 ns after the change.
+
+- Each bit now has a third inverter and weak pull-ups, so each switch turns off
+  within a gate delay and turns on about 1 ns later.
+- The follower's bleed went from 10 to 40 uA, and the compensation
+  capacitors of the follower and the transconductors were cut.
+
+Every 1 and 4 LSB step is now within 0.03 LSB 15 ns after the change, at all
+five corners (``dac_settling``, schematic). The comparator added the rest of
+the error. Its offset over 40 seeds at ``ss_cold`` had a sigma of 1.14 mV
+against 1 mV, and runs with the latch's mismatch switched off showed that the
+latch gave a third of it. We doubled the latch input devices and the
+cross-coupled pair (0.89 mV after, ``comparator_offset``, schematic). A
+wider input pair gave 0.54 mV but doubled the lag through the 10 kohm
+isolation resistors, so we did not take it.
+
+Trim range short at the cold corner
+-----------------------------------
+
+The DAC's span came from the PTAT half unit of the bias alone, so the LSB was
+1.17 mV at ``ss_cold`` and 2.0 mV at ``ff_hot``, and the range at ``ss_cold``
+was +-37 mV against the plan's +-40 mV. An npn13G2 diode now feeds the span
+node through a 57 kohm rppd beside a smaller PTAT resistor, so the falling
+diode voltage offsets the rising PTAT share. The LSB is 1.48 to 1.53 mV at
+every corner and the range is -47.6 to +47.9 mV at its widest and monotonic at
+all five corners (block DC run of bias, converter and DAC over all 64 codes,
+schematic). The DAC draws about 0.64 mA, 0.04 mA over its budget.
+
+Ic0 rose with temperature
+-------------------------
+
+The replica feed was a multiple of the constant-gm core's current, which
+rises with temperature. Ic0 ran from 0.34 mA at ``ss_cold`` to 0.52 mA at
+``ss_hot`` and 0.74 mA at ``ff_hot``, so the first cut already had the rising
+Ic0 that the design review warns about. A sweep of the replica feed at
+``ss_hot`` on the extracted core showed the cost. With Ic0 0.82 times as large
+the staircase's smallest step was unchanged (25.5 against 25.4 mV) and the
+bandwidth rose from 3.96 to 4.09 GHz, while 1.18 times as large gave 23.3 mV
+and 3.80 GHz, because the TIA output sits RF x 2 Ic0 above the collector node.
+
+The feed's reference branch now sinks only 0.28 of a core unit and carries a
+47 kohm rppd from its drain, which the loop holds at the replica's Vbe, to
+ground. The falling Vbe/R share cancels the core's rise. Ic0 is now 415 and
+412 uA at ``ss_cold`` and ``ss_hot``, 468 uA at tt and 534 and 547 uA at the
+fast corners (operating point of the whole circuit, extracted core).
+
+Gain and bandwidth at the slow hot corner
+-----------------------------------------
+
+The plan asked for a smallest step of 26 mV with 4.2 GHz at ``ss_hot`` on the
+schematic, from 22.3 mV at 4.28 GHz. Every resize of the TIA or converter
+traded one for the other at a nearly fixed product (``ac`` at ``ss_hot``,
+schematic):
+
+- one size at a time (RL, M1, RF, the converter pair, RD) kept the product
+  of transimpedance and bandwidth within about 8% of the first cut's
+  1423 ohm GHz;
+- a coordinate search over RD, RF, M1, the pair, the tail and RL under the
+  DC floors gave at best 351 ohm at 4.28 GHz;
+- a cascoded pair with its gates on vdd left the pair in triode at 1.08 V;
+- a narrower pair with more tail current took the tail node below its floor
+  at ``ss_cold`` and the tt power over 13 mW;
+- the detector alone with its collector held from 0.5 to 0.8 V gave the same
+  step within 1.3%.
+
+The cause is the DC stack at 1.08 V. The collector floor fixes the TIA input,
+RF carries 2 Ic0, so the RD drop stays near 0.26 V and the loop gain near 1.5,
+and the converter's tail floor at ``ss_cold`` stops the TIA output from
+falling. We took RD down to 72 ohm, so that the TIA device carries more
+current, the converter loads up to 155 ohm and the pair down to 130 um, which
+loads the TIA output less. The smallest step at ``ss_hot`` rose to 23.9 mV on
+the schematic, and with the flat Ic0 above to 24.3 mV on the extracted core.
+The 26 mV budget stays on the pending list with these attempts.
+
+Collector wiring of the drawn core
+----------------------------------
+
+The first drawn detector ran its collector bus in 1.5 um of Metal3 along both
+outer channels, past the replica units, and the TIA reached its gate through a
+tall Metal4 piece. The collector node carried 25 fF of wiring in the detector
+and 11 fF in the TIA against the 4 fF estimate, and the bandwidth at
+``ss_hot`` fell from 4.28 GHz on the schematic to 3.79 GHz extracted. A run
+with 30 fF more on the collector node cost 7% of bandwidth, where the same on
+the TIA output cost 0.4%. The replica units now sit at the ends of the rows, so
+the bus spans only the 16 detector units, on 0.5 um of Metal5, and the TIA's
+gate and feedback wiring is shorter. The wiring fell to 16.1 fF and 6.5 fF,
+and the extracted bandwidth rose to 3.94 GHz with the same sizes.
