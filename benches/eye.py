@@ -50,9 +50,9 @@ def noise_split(values):
 def settle_start(folder):
     """Run the staircase, write the eye's start and return its printed figures."""
     log = run_deck(folder, "levels", "benches/eye_levels.sp")
-    settled = {name: printed(log, name) for name in
-               ("balun_gain", "ic0_ua", "level_0_mv", "level_1_mv", "level_2_mv", "level_3_mv", "level_error_pct",
-                "stair_step_min_mv", "ref_settled_v", "vbias_settled_v")}
+    names = ("balun_gain", "ic0_ua", "base_level_0_mv", "base_level_1_mv", "base_level_2_mv", "base_level_3_mv",
+             "base_level_error_pct", "stair_step_min_mv", "ref_settled_v", "vbias_settled_v")
+    settled = {name: printed(log, name) for name in names}
     nodes = node_voltages(os.path.join(folder, "nodes.txt"))
     nodes["xbaseband.ref"] = settled["ref_settled_v"]
     amplitudes = "".join(f".param a{index}={printed(log, f'amplitude_{index}'):.6g}\n" for index in range(4))

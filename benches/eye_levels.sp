@@ -74,11 +74,11 @@ let level_1_mv = base1*1000
 let level_2_mv = base2*1000
 let level_3_mv = base3*1000
 let level_error_pct = 100*max(max(abs(base0/0.010 - 1), abs(base1/0.0245 - 1)), max(abs(base2/0.0332 - 1), abs(base3/0.040 - 1)))
-echo "level_0_mv = $&level_0_mv"
-echo "level_1_mv = $&level_1_mv"
-echo "level_2_mv = $&level_2_mv"
-echo "level_3_mv = $&level_3_mv"
-echo "level_error_pct = $&level_error_pct"
+echo "base_level_0_mv = $&level_0_mv"
+echo "base_level_1_mv = $&level_1_mv"
+echo "base_level_2_mv = $&level_2_mv"
+echo "base_level_3_mv = $&level_3_mv"
+echo "base_level_error_pct = $&level_error_pct"
 
 * STEPS OF THE STAIRCASE
 * The reference creeps up the staircase with its 16 ns time constant, where
