@@ -1,6 +1,7 @@
 * Eye bench circuit, shared by its two decks
 .func carrier(s) {a0 + (a1-a0)*min(max(s,0),1) + (a2-a1)*min(max(s-1,0),1) + (a3-a2)*min(max(s-2,0),1)}
-vstair stair 0 pwl(0 0 1.5n 0 1.52n 1 3n 1 3.02n 2 4.5n 2 4.52n 3 6n 3)
+.param tstair=1.5n
+vstair stair 0 pwl(0 0 {tstair} 0 {tstair+20p} 1 {2*tstair} 1 {2*tstair+20p} 2 {3*tstair} 2 {3*tstair+20p} 3 {4*tstair} 3)
 benvelope envelope 0 v = carrier(v(sym)*(1-stair) + v(stair)*stair)
 
 * SUPPLY AND CIRCUIT

@@ -32,7 +32,7 @@ set a3v = "$&a3v"
 
 * STAIRCASE
 * The base current loads the balun at the carrier, so the AC gain leaves the
-* levels 1 to 2% low. The first staircase measures them at the bases and
+* levels 1 to 2% low. A first, short staircase measures them at the bases and
 * corrects each source amplitude, and the second is the one measured.
 * Each analysis starts a new plot, so the amplitudes live in shell variables.
 foreach pass 1 2
@@ -40,16 +40,32 @@ foreach pass 1 2
   alterparam a1 = $a1v
   alterparam a2 = $a2v
   alterparam a3 = $a3v
+  if $pass = 1
+    set tstair = 0.5e-9
+    set tstop = 2e-9
+  else
+    set tstair = 1.5e-9
+    set tstop = 6e-9
+  end
+  alterparam tstair = $tstair
   reset
-  tran 0.2p 6n 0 0.4p
-  meas tran inp0 pp v(inp) from=1.2n to=1.5n
-  meas tran inn0 pp v(inn) from=1.2n to=1.5n
-  meas tran inp1 pp v(inp) from=2.7n to=3n
-  meas tran inn1 pp v(inn) from=2.7n to=3n
-  meas tran inp2 pp v(inp) from=4.2n to=4.5n
-  meas tran inn2 pp v(inn) from=4.2n to=4.5n
-  meas tran inp3 pp v(inp) from=5.7n to=6n
-  meas tran inn3 pp v(inn) from=5.7n to=6n
+  tran 0.2p $tstop 0 0.4p
+  let end0 = $tstair
+  let end1 = 2*$tstair
+  let end2 = 3*$tstair
+  let end3 = 4*$tstair
+  let start0 = end0 - 0.25e-9
+  let start1 = end1 - 0.25e-9
+  let start2 = end2 - 0.25e-9
+  let start3 = end3 - 0.25e-9
+  meas tran inp0 pp v(inp) from=$&start0 to=$&end0
+  meas tran inn0 pp v(inn) from=$&start0 to=$&end0
+  meas tran inp1 pp v(inp) from=$&start1 to=$&end1
+  meas tran inn1 pp v(inn) from=$&start1 to=$&end1
+  meas tran inp2 pp v(inp) from=$&start2 to=$&end2
+  meas tran inn2 pp v(inn) from=$&start2 to=$&end2
+  meas tran inp3 pp v(inp) from=$&start3 to=$&end3
+  meas tran inn3 pp v(inn) from=$&start3 to=$&end3
   let base0 = (inp0 + inn0)/4
   let base1 = (inp1 + inn1)/4
   let base2 = (inp2 + inn2)/4
