@@ -64,7 +64,9 @@ First reading
      - Base-bias filter of 1 kohm with at least 30 pF, and the eye starts both
        filters at settled values found from its own staircase.
      - ``eye`` draws the staircase's mean extra base current off the tap for
-       its starting point. The 500 ns PRBS comparison is later work.
+       its starting point. The ``settling`` make target runs 150 ns of PRBS at
+       ``ss_hot`` from the no-carrier point against the eye's settled start
+       (results in the README).
    * - DR6
      - A 64-cycle wait lets the bias and filters move during the search, and
        18 to 27% of seeds end above 4 mV at the slow cold corner.
@@ -76,33 +78,32 @@ First reading
      - Self-heating of npn13G2 can stall the cold power-up runs.
      - can block cold corners
      - Where a run stalls, the detector and replica units take ``selft=0`` in
-       that bench.
-     - No run has stalled so far. ``trim`` at ``ss_cold`` and ``startup`` at
-       ``ss_cold`` and ``ff_cold`` ran to their end with self-heating on.
+       that bench. A stall did come (DR13), and its cause was the integration
+       method, not self-heating, so self-heating stays on.
+     - See DR13.
    * - DR8
      - A sign search ends on the largest code whose output is not above zero,
        so the residual lies in -1 LSB to 0.
      - costs 0.75 mV of margin
-     - The DAC zero is offset by half an LSB.
-     - ``trim`` at ``tt`` ended on code 31 with -0.72 mV, the half LSB below
-       zero that the offset zero gives. In the CI run the 40 mismatch seeds at
-       ``ss_cold`` ended between -2.20 and 2.12 mV. The logic bench sweep of
-       the offset is later work.
+     - The DAC zero was offset by half an LSB. DR20 showed that this cannot
+       centre the residual, and the half LSB now follows ``done``.
+     - See DR20.
    * - DR9
      - The kit gives each npn13G2 instance a 10% area sigma. One replica
        instance gives Ic0 a sigma of about 10%.
      - costs ``eye_step`` margin
-     - Eight separate replica units in the detector cell.
-     - The 40-seed run of the bias and detector is later work, with mismatch.
+     - Eight separate replica units in the detector cell, in one common-centroid
+       array with the detector units.
+     - The ``mismatch`` make target, 20 seeds at ``ss_hot`` on the extracted
+       core, gave a sigma of Ic0 of 4.1% of its mean, and the ``startup``
+       second draw of 40 seeds at ``ss_cold`` gave 3.8%.
    * - DR10
      - A carrier step near 0.2 ps makes the transistor benches the cost of CI.
      - CI time
      - ``function`` runs data for three low-pass time constants and the window
        only, and we keep a CPU time for each bench.
-     - The CPU time per bench of the clean-clone CI run is in the README. That
-       run took 44 minutes on eight cores, over the 30-minute aim, with the
-       five ``function`` runs at about 25 minutes each. It has not been timed
-       on two cores.
+     - The CPU time per bench of the clean-clone CI run is in the README. It
+       has not been timed on two cores. See DR17.
 
 Changes after the first reading
 -------------------------------
@@ -147,3 +148,98 @@ Second reading
        IP needs. The model command will decode the long PRBS with fixed
        thresholds at every corner and fail on any symbol error.
      - Not built yet: the model is on the pending list with this check.
+
+Review of the first cut
+-----------------------
+
+The first cut was read and run beyond CI, with other corners, another PRBS
+seed and another draw of mismatch seeds. DR11 and SR1 above were recorded
+during the first cut. Figures below name their run and say whether they come
+from the schematic or the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - The smallest step at ``ss_hot`` was 22.3 mV against 20 mV, 11% of
+       margin before layout and mismatch.
+     - ``eye_step``
+     - RD of 72 ohm, converter loads of 155 ohm and a 130 um pair, and Ic0
+       flat over temperature (see DR19). Five recorded attempts in the design
+       notes show the plan's 26 mV out of reach within the DC stack at 1.08 V,
+       so the budget stays on the pending list.
+     - ``eye`` and ``ac`` at every corner in CI, and the ``mismatch`` make
+       target: smallest staircase step over 20 seeds at ``ss_hot``, mean
+       25.33 mV, sigma 0.55 mV, mean minus three sigma 23.7 mV (extracted).
+   * - DR13
+     - One power-up ``trim`` run at ``ss_cold`` stopped at 8.4 ns with a time
+       step too small in a replica unit.
+     - ``offset_trimmed``
+     - The cause is the trapezoidal rule at 1e-3 during power-up, not
+       self-heating (a stalled sample stalled again with self-heating off and
+       finished with gear). ``trim`` now starts from the settled point, and
+       power-up under mismatch is ``startup``'s, with gear.
+     - ``trim-second-draw``: 40 of 40 runs finished. ``startup-second-draw``:
+       40 of 40 runs of the 10 ns ramp finished at ``ss_cold``, settled in
+       339.8 to 349.2 ns (extracted core).
+   * - DR14
+     - On a second draw the residuals spread from -3.2 to +2.8 mV, and some
+       searches ended two to four codes off.
+     - ``offset_trimmed`` margin
+     - Break-before-make switch drivers and a faster span follower in the DAC,
+       and larger latch devices in the comparator (design notes).
+     - ``dac-settling`` and ``comparator-offset`` make targets (README), and
+       both draws of ``trim``.
+   * - DR15
+     - The bases saw levels 1 to 2% low.
+     - ``eye_ratio`` accuracy
+     - A short first staircase measures the base levels and corrects the
+       source amplitudes.
+     - ``eye`` prints the four base levels. In CI each lies within 0.05% of
+       its target at every corner.
+   * - DR16
+     - ``make test`` failed on a fresh clone with no pytest.
+     - the README's promise
+     - The Makefile installs ``requirements.txt`` (numpy and pytest, pinned)
+       before the stimulus and the tests.
+     - Both README commands in a fresh clone with an empty HOME (see the
+       README).
+   * - DR17
+     - CI took 44 minutes. Each ``trim`` seed spent 80% of its points in the
+       256-cycle wait, and the ``function`` runs started 17 minutes in.
+     - CI time
+     - ``function`` is listed first. The wait is the parameter
+       ``WAIT_CYCLES`` of ``offset_search``, 256 in ``function`` and 16 in
+       ``trim``, which starts from the settled point and takes about 35 s.
+     - The CPU time of each bench of the clean-clone CI run, in the README.
+   * - DR18
+     - A PMOS source that raises the TIA loop gain makes the TIA output pole
+       dominant.
+     - ``bandwidth``
+     - No PMOS source. The TIA output node carries 224 to 234 fF on the
+       schematic, against 0.35 pF.
+     - ``ac`` and ``stability`` at every corner in CI.
+   * - DR19
+     - Raising Ic0 with temperature lowered the step, because the TIA output
+       sits RF x 2 Ic0 above the collector node. The first cut's bias already
+       raised Ic0 from 0.34 mA at ``ss_cold`` to 0.74 mA at ``ff_hot``.
+     - ``eye_step``, ``bandwidth``, ``eye_ratio``
+     - A Vbe/R share in the replica feed holds Ic0 flat over temperature
+       (412 to 415 uA at the slow corners, 534 to 547 uA at the fast ones).
+     - ``eye`` and ``ac`` in CI, and ``eye`` at ff, 85 C and 1.08 V in the
+       ``crossed`` make target.
+   * - DR20
+     - A sign search ends on the largest code whose output is not above zero,
+       whatever constant the DAC adds, so the residual lay between -1 LSB and
+       0.
+     - half the residual budget
+     - The DAC adds its half LSB only once ``done`` rises, through the
+       switched termination of its second ladder, a new input of the IP.
+     - ``trim`` residuals at ``ss_cold``: -2.44 to +1.80 mV on the second
+       draw (extracted core). The ``logic`` sweep is later work.
