@@ -78,15 +78,17 @@ eye: all
 JOBS ?= 8
 RECORD = signoff sim -j $(JOBS) --out build/records/$@
 CROSSED := ss_cold_high,ff_hot_low,tt_passives_slow,tt_passives_fast,ss_passives_fast,ff_passives_slow
-RECORDS := crossed mismatch settling trim-second-draw startup-second-draw dac-settling comparator-offset
+RECORDS := crossed crossed-eye mismatch settling trim-second-draw startup-second-draw dac-settling comparator-offset
 
 .PHONY: $(RECORDS)
 records: $(RECORDS)
 
-# The eye runs only at the two crossings where the ratio and the step are at risk.
 crossed: all
 	$(RECORD) benches/design.toml ac stability startup trim --corner $(CROSSED) --samples 2
-	signoff sim -j $(JOBS) --out build/records/crossed-eye benches/design.toml eye --corner ff_hot_low,ss_cold_high
+
+# The eye runs only at the two crossings where the ratio and the step are at risk.
+crossed-eye: all
+	$(RECORD) benches/design.toml eye --corner ff_hot_low,ss_cold_high
 
 mismatch: all
 	$(RECORD) benches/design.toml staircase --corner ss_hot --samples 20
