@@ -23,7 +23,7 @@ xdut vdd 0 inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done stro
 cloadp outp 0 50f
 cloadn outn 0 50f
 
-.option method=trap reltol=1e-3 num_threads=1
+.option method=trap reltol=2e-3 num_threads=1
 
 .control
 set num_threads=1

@@ -326,3 +326,16 @@ the TIA output cost 0.4%. The replica units now sit at the ends of the rows, so
 the bus spans only the 16 detector units, on 0.5 um of Metal5, and the TIA's
 gate and feedback wiring is shorter. The wiring fell to 16.1 fF and 6.5 fF,
 and the extracted bandwidth rose to 3.94 GHz with the same sizes.
+
+CPU time of the function bench
+------------------------------
+
+With the drawn core, the seventh DAC bit and the new switch drivers, a
+``function`` run at tt took 34 minutes on a loaded machine, which would have
+set CI past 40 minutes. About 91% of its 158,000 time points fall in the
+66 ns of carrier. At a relative tolerance of 2e-3 the same run took 26 minutes
+and gave the same code (31), residual (-0.857 mV), power (12.66 and 12.67 mW)
+and no symbol error. Its eye in the decoded window moved from 40.7 to 39.8 mV,
+which no row judges. The power-up at 2e-3 finished at all five corners and on
+40 mismatch seeds at ``ss_cold`` (a 60 ns power-up deck of the whole circuit
+with the trapezoidal rule). The ``function`` bench now runs at 2e-3.
