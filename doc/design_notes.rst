@@ -339,3 +339,13 @@ and no symbol error. Its eye in the decoded window moved from 40.7 to 39.8 mV,
 which no row judges. The power-up at 2e-3 finished at all five corners and on
 40 mismatch seeds at ``ss_cold`` (a 60 ns power-up deck of the whole circuit
 with the trapezoidal rule). The ``function`` bench now runs at 2e-3.
+
+DAC step after the load change
+------------------------------
+
+The DAC's LSB is 2 span x Rload / (64 Rs), a ratio of rppd resistors. When
+the converter loads went from 137 to 155 ohm, the whole-circuit
+``dac_settling`` run gave a 1 LSB step of 1.67 to 1.72 mV over the corners and
+a range near +-53 mV, where the design sets 1.5 mV and +-48 mV. The source
+resistors of both transconductors went from 3.78 to 4.25 um to follow, which
+gave 1.498 mV at tt in the same bench.
