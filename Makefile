@@ -78,7 +78,8 @@ eye: all
 JOBS ?= 8
 RECORD = signoff sim -j $(JOBS) --out build/records/$@
 CROSSED := ss_cold_high,ff_hot_low,tt_passives_slow,tt_passives_fast,ss_passives_fast,ff_passives_slow
-RECORDS := crossed crossed-eye mismatch settling trim-second-draw startup-second-draw dac-settling comparator-offset
+RECORDS := crossed crossed-eye mismatch settling trim-second-draw startup-second-draw dac-settling comparator-offset \
+	schematic schematic-trim schematic-function
 
 .PHONY: $(RECORDS)
 records: $(RECORDS)
@@ -107,6 +108,16 @@ dac-settling: all
 
 comparator-offset: all
 	$(RECORD) benches/design.toml comparator_offset --corner ss_cold --samples 40
+
+# The same rows with every block on its schematic, for the README's comparison.
+schematic: all
+	$(RECORD) signoff/vilrect.toml eye ac stability startup --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+
+schematic-trim: all
+	$(RECORD) signoff/vilrect.toml trim --schematic
+
+schematic-function: all
+	$(RECORD) signoff/vilrect.toml function --schematic --corner tt
 
 clean:
 	rm -rf build/xschem build/stimulus build/cosim build/signoff build/layout $(PACKAGES)
