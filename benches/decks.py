@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 KIT_SPICEINIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 
@@ -72,3 +73,12 @@ def node_voltages(path):
     if not voltages:
         raise ValueError(f"{path}: no node voltages")
     return voltages
+
+
+def run_bench(main):
+    """Run a bench command's main, and exit non-zero with the reason when it fails."""
+    try:
+        main()
+    except (OSError, ValueError, KeyError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

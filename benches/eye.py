@@ -1,10 +1,9 @@
 import math
 import os
 import re
-import sys
 from collections import defaultdict
 
-from decks import node_voltages, prepare, printed, run_deck
+from decks import node_voltages, prepare, printed, run_bench, run_deck
 
 from pam4.eye import measure_file
 from pam4.prbs import read_header
@@ -96,8 +95,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError, KeyError, RuntimeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main)

@@ -1,7 +1,6 @@
 import os
-import sys
 
-from decks import prepare, printed, run_deck
+from decks import prepare, printed, run_bench, run_deck
 
 from pam4.eye import measure_file
 from pam4.prbs import read_header
@@ -46,8 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError, KeyError, RuntimeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main)

@@ -1,7 +1,6 @@
 import os
-import sys
 
-from decks import prepare, run_deck
+from decks import prepare, run_bench, run_deck
 from eye import run_eye, settle_start
 
 from pam4.eye import measure_file
@@ -34,8 +33,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError, KeyError, RuntimeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main)

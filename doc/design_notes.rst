@@ -265,7 +265,7 @@ node through a 57 kohm rppd beside a smaller PTAT resistor, so the falling
 diode voltage offsets the rising PTAT share. The LSB is 1.48 to 1.53 mV at
 every corner and the range is -47.6 to +47.9 mV at its widest and monotonic at
 all five corners (block DC run of bias, converter and DAC over all 64 codes,
-schematic). The DAC draws about 0.64 mA, 0.04 mA over its budget.
+schematic, with the 137 ohm loads of the time). The DAC draws about 0.64 mA, 0.04 mA over its budget.
 
 Ic0 rose with temperature
 -------------------------
@@ -348,4 +348,4 @@ the converter loads went from 137 to 155 ohm, the whole-circuit
 ``dac_settling`` run gave a 1 LSB step of 1.67 to 1.72 mV over the corners and
 a range near +-53 mV, where the design sets 1.5 mV and +-48 mV. The source
 resistors of both transconductors went from 3.78 to 4.25 um to follow, which
-gave 1.498 mV at tt in the same bench.
+gave 1.49 to 1.54 mV over the five corners in the same bench.

@@ -174,9 +174,11 @@ from the schematic or the extracted core.
        flat over temperature (see DR19). Five recorded attempts in the design
        notes show the plan's 26 mV out of reach within the DC stack at 1.08 V,
        so the budget stays on the pending list.
-     - ``eye`` and ``ac`` at every corner in CI, and the ``mismatch`` make
-       target: smallest staircase step over 20 seeds at ``ss_hot``, mean
-       25.33 mV, sigma 0.55 mV, mean minus three sigma 23.7 mV (extracted).
+     - ``eye`` and ``ac`` at every corner in CI: 24.37 mV and 4.14 GHz at
+       ``ss_hot`` on the extracted core (24.50 mV and 4.50 GHz on the
+       schematic). The ``mismatch`` make target: smallest staircase step over
+       20 seeds at ``ss_hot``, mean 25.33 mV, sigma 0.55 mV, mean minus three
+       sigma 23.7 mV (extracted).
    * - DR13
      - One power-up ``trim`` run at ``ss_cold`` stopped at 8.4 ns with a time
        step too small in a replica unit.
@@ -241,5 +243,6 @@ from the schematic or the extracted core.
      - half the residual budget
      - The DAC adds its half LSB only once ``done`` rises, through the
        switched termination of its second ladder, a new input of the IP.
-     - ``trim`` residuals at ``ss_cold``: -2.44 to +1.80 mV on the second
-       draw (extracted core). The ``logic`` sweep is later work.
+     - ``trim`` residuals at ``ss_cold`` in CI: 40 of 40 within 4 mV, from
+       -2.30 to +2.61 mV (extracted core). The second draw is in the README.
+       The ``logic`` sweep is later work.

@@ -5,7 +5,8 @@ transistor level in IHP SG13G2. It takes a 127 GHz carrier, amplitude-modulated 
 evenly spaced differential levels. A pair of npn13G2 devices squares the carrier, so no carrier recovery is
 needed. A shunt-feedback TIA turns the detector current into a voltage, an RC low-pass takes its mean as the
 reference of a differential pair, and a 6-bit R-2R DAC, set at start-up by a successive-approximation search in
-SystemVerilog, cancels the output offset.
+SystemVerilog, cancels the output offset. The detector and the TIA are drawn, and every row is simulated with
+their extracted layout.
 
 ```
               balun (bench)          detector                TIA           converter
@@ -13,7 +14,7 @@ SystemVerilog, cancels the output offset.
                   ▲                                                                              │       ▲
                   │ vbias       bias: constant-gm core, 8-unit replica, 1 kohm / 48 pF filter     └─▶ low-pass ─▶ ref
                   └───────────────────────────────────────────────────────────────                        │
-                                                                 trim DAC ◀── code[5:0] ◀── offset search ◀── decision ◀── comparator
+                                                   trim DAC ◀── code[5:0], done ◀── offset search ◀── decision ◀── comparator
 ```
 
 The published receiver squares the carrier with NMOS devices biased near threshold in 65 nm CMOS (Kim et al.,
@@ -22,49 +23,77 @@ Communications", IEEE JSSC, Section V). At 127 GHz an HBT keeps most of the base
 exponential law gives a well-defined square term, so we use the npn13G2 pair. The datasheet will record the
 comparison.
 
+The replica that sets Ic0 is fed partly from the constant-gm core and partly from its own Vbe across an rppd
+resistor, so Ic0 stays flat over temperature (415 and 412 uA at the slow corners, 468 uA at tt, 534 and
+547 uA at the fast corners). The DAC adds its half LSB only once `done` rises, which centres the residual of
+the search within half an LSB.
+
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the
-`signoff run` that `.ci/run` made on a clean clone of this first cut. All five corners of the specification ran
-(tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.08 V, ff_cold and ff_hot at 1.32 V, hot 85 C and cold -20 C),
-except where a row names fewer.
+The extracted column comes from the `signoff run` that `.ci/run` made on a clean clone of this revision, with the
+detector and the TIA drawn and extracted (capacitance only) and the other blocks on their schematics. The
+schematic column comes from `signoff sim --schematic` runs of the same benches on the same revision, with every
+block on its schematic (the targets `schematic`, `schematic-trim` and `schematic-function` hold them), except
+where a cell says otherwise. All five corners of the specification ran (tt at 1.2 V and
+27 C, ss_hot and ss_cold at 1.08 V, ff_cold and ff_hot at 1.32 V, hot 85 C and cold -20 C), except where a row
+names fewer. The limit is the specification's, and the plan's budget follows in parentheses.
 
-| row | limit | figure | where |
-|---|---|---|---|
-| whole circuit, symbol errors in the decoded 64-symbol window | none | 0 at every corner | `function` |
-| smallest eye step | at least 20 mV (budget 28) | 39.3 mV at tt, worst 22.3 mV at ss_hot | `eye` |
-| step ratio | at least 0.7 (budget 0.78) | 0.958 at tt, worst 0.895 at ss_hot | `eye` |
-| SNR, 10 MHz to 10 GHz, from .noise | at least 27 dB (budget 29) | 34.4 dB at tt, worst 29.8 dB at ss_hot | `eye` |
-| bandwidth, collector node to output | at least 3.5 GHz, stretch 5 | 4.28 GHz | `ac` at ss_hot |
-| TIA phase margin | at least 45 degrees (budget 55) | 105.2 at tt, worst 98.2 at ff_cold | `stability` |
-| bias start-up after 1.0 V, 10 ns ramp | at most 1000 ns (budget 400) | 304 ns at tt, worst 369 ns at ss_cold | `startup` |
-| bias start-up, 100 us ramp | at most 1000 ns | settled before the supply reached 1.0 V at every corner | `startup` |
-| offset after the search | 38 of 40 seeds within 4 mV | 40 of 40, from -2.20 to 2.12 mV | `trim` at ss_cold, 40 mismatch seeds |
-| offset before the search | reported | sigma 6.5 mV, from -14.5 to 11.4 mV | same run |
-| supply power while receiving data | at most 13 mW (budget 9) | 11.9 mW | `function` at tt |
+| row | limit (budget) | schematic, worst corner | extracted core, worst corner | bench |
+|---|---|---|---|---|
+| smallest eye step | at least 20 mV (26 schematic, 24 extracted) | @SCH_STEP@ | 24.37 mV at ss_hot, 43.09 at tt | `eye` |
+| step ratio | at least 0.7 (0.78) | @SCH_RATIO@ | 0.861 at ss_cold, 0.978 at tt | `eye` |
+| SNR, 10 MHz to 10 GHz, from .noise | at least 27 dB (29) | @SCH_SNR@ | 30.36 dB at ss_hot, 34.88 at tt | `eye` |
+| bandwidth, collector node to output | at least 3.5 GHz (4.2 schematic, 3.9 extracted), stretch 5 | 4.50 GHz | 4.14 GHz | `ac` at ss_hot |
+| TIA phase margin | at least 45 degrees (55) | 102.1 at ff_cold | 101.6 at ff_cold | `stability` |
+| bias start-up after 1.0 V, 10 ns ramp | at most 1000 ns (400) | @SCH_START@ | 343 ns at ss_cold | `startup` |
+| bias start-up, 100 us ramp | at most 1000 ns | @SCH_START_SLOW@ | settled before 1.0 V at every corner | `startup` |
+| offset after the search | 38 of 40 seeds within 4 mV | @SCH_TRIM@ | 40 of 40, from -2.30 to +2.61 mV, sigma 1.05 mV | `trim` at ss_cold, 40 seeds |
+| offset before the search | reported (sigma 10 mV) | @SCH_TRIM_BEFORE@ | sigma 9.48 mV, from -15.3 to +20.2 mV | same run |
+| supply power while receiving data | at most 13 mW (11.4) | @SCH_POWER@ | 12.61 mW | `function` at tt |
+| symbol errors in the decoded window, whole circuit | none, at tt and at every corner | @SCH_FUNCTION@ | 0 at every corner | `function` |
 
-In the `function` runs the search ended on code 31 at every corner, 2.895 us after the supply started, with
--0.60 to -1.03 mV left at the output. The eye in the decoded window had a smallest step of 38.7 mV at tt and
-22.1 mV at ss_hot.
+In the extracted `function` runs the search ended 2.895 us after the supply started, on code 31 (32 at ss_hot),
+with -0.80 to +0.74 mV left at the output once `done` had added its half LSB. The eye in the decoded window had
+a smallest step of 39.84 mV at tt and 22.80 mV at ss_hot. At ff_hot the whole circuit drew 19.86 mW. Each base
+level of the `eye` staircase lay within 0.05% of its target at every corner, and Ic0 was 412 to 547 uA.
 
-At tt the first cut meets the plan's schematic budgets for step, ratio, SNR and phase margin. It misses two of
-them elsewhere, and these stand in `signoff/pending`:
+The extracted core meets every binding row and the plan's extracted budgets for the step (24 mV) and the
+bandwidth (3.9 GHz). Three budgets are missed, and they stand in `signoff/pending` with their figures:
 
-- The smallest step at ss_hot is 22.3 mV. It meets the row but misses the plan's 28 mV at every corner, which
-  leaves room for layout and mismatch, so the hot corners need more gain before the core is drawn.
-- The power at tt is 11.9 mW against the plan's 9 mW. The TIA draws about 4.6 mA through its 85 ohm load
-  against a budget of 2.5 mA, and the detector and replica currents were doubled (see the design notes). The
-  trim DAC draws 0.57 mA. The total is within the specification's 13 mW at tt. The specification sets the
-  power row at tt only, and at ff_hot the `function` run drew 18.5 mW.
-- The DAC's range at the slow cold corner is +-37 mV, short of the plan's +-40 mV, from a DC point of the whole
-  circuit at that corner. That point was run before each 2R leg of the ladders became one resistor of the same
-  value.
+- The smallest step at ss_hot misses the plan's 26 mV on the schematic. Five attempts at the gain and bandwidth
+  trade are in the design notes. At 1.08 V the collector floor, the RF drop of 2 Ic0 and the converter's tail
+  floor fix the TIA's operating point, so transimpedance and bandwidth trade at a nearly fixed product.
+- The power at tt is 12.61 mW against the plan's 11.4 mW. The converter draws 4.3 mA against 3.0 mA, and the
+  DAC 0.64 mA against 0.6 mA.
+- The bandwidth misses the stretch row's 5 GHz.
 
-The kit's MOS subcircuits compute the junction areas and perimeters from `w` and `ng` when the schematic leaves
-them at zero, and the expanded netlist of each run shows them.
+Rows of the specification that are not built yet (the model, the logic bench and the flow) are listed in
+`signoff/pending` too, which CI prints.
 
-Rows of the specification that are not met, and parts not built yet, are listed in `signoff/pending`, which CI
-prints.
+## Layout
+
+The detector and the TIA are drawn by short Magic scripts in `layout/`, from the kit's npn13G2 cell and its
+device generators. Each has a configuration of kind `analog` (`signoff/detector.toml`, `signoff/tia.toml`) with
+DRC in the kit's deck, LVS and capacitance extraction, and one row on the block alone.
+
+- `detector` (99.1 x 18.8 um): two mirrored rows of 12 units between dummies, `R R A B B A A B B A R R` below
+  and `R R B A A B B A A B R R` above, where A is inp, B is inn and R the replica. Each row is a palindrome and
+  the upper row swaps A and B, so the three centroids coincide. The bases run in one channel between the rows,
+  with the replica's line between inp and inn as a shield. The 16 collectors meet on a 0.5 um Metal5 line that
+  spans only the detector units and leaves at the right edge.
+- `tia` (19.7 x 17.4 um): the NMOS in 10 fingers of 10 um with its guard ring, RD and RF in rppd. Its `in` and
+  `fb` pads abut the detector's collector bar, so the collector net is a short abutting wire.
+
+| drawn cell | DRC | LVS | wiring | row on the block alone |
+|---|---|---|---|---|
+| `detector` | no error | matched | 57.0 fF | smallest step of the collector current, 8.76 uA at ss_hot against at least 8 uA |
+| `tia` | no error | matched | 54.1 fF | transimpedance bandwidth into 150 fF, 7.86 GHz at ss_hot against at least 7 GHz |
+
+![detector](layout/detector.png)
+
+![tia](layout/tia.png)
+
+`make pictures` renders both pictures from the built GDS with KLayout (`layout/picture.py`).
 
 ## Ports
 
@@ -75,13 +104,15 @@ prints.
 | `vbias` | output | base bias for the balun centre tap |
 | `outp`, `outn` | output | differential PAM-4 levels, specified into 50 fF per side |
 | `code5` to `code0` | input | trim code from `offset_search` |
+| `done` | input | from `offset_search`, adds the DAC's half LSB once the search ends |
 | `strobe` | input | comparator clock from `offset_search` |
 | `decision` | output | 1 when `outp` is above `outn` |
 
 `offset_search` (in `rtl/`) has `clk` (100 MHz), `rst_n`, `decision`, `code[5:0]`, `strobe` and `done`. While
-`rst_n` is low the code is held at 32. After `rst_n` rises it waits 256 cycles, then sets each bit from the MSB,
-waits 2 cycles, strobes the comparator and keeps the bit when `decision` is 0. `done` rises after the sixth bit.
-The search runs while the link sends no carrier.
+`rst_n` is low the code is held at 32. After `rst_n` rises it waits `WAIT_CYCLES` cycles (256 by default), then
+sets each bit from the MSB, waits 2 cycles, strobes the comparator and keeps the bit when `decision` is 0.
+`done` rises after the sixth bit. Code k adds (k - 32 + done/2) LSB to the output, with an LSB of 1.49 to
+1.54 mV over the corners (`dac-settling`). The search runs while the link sends no carrier.
 
 ### Data requirements
 
@@ -103,7 +134,7 @@ pending list.
 
 ## Running
 
-The main job, the eye at the typical corner, printing the levels and steps:
+The main job, the eye at the typical corner, printing the base levels, the staircase and the eye:
 
     make eye
 
@@ -111,8 +142,9 @@ The tests of the measurement package:
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds the netlists, the stimulus and the search model, runs
-the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+Both install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which builds the netlists,
+the layouts, the stimulus and the search models, runs the tests, runs `signoff run` on every configuration in
+`signoff/` and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -120,10 +152,41 @@ the tests, runs `signoff run` on every configuration in `signoff/` and prints `s
 repository. Only a verdict of SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending` the
 verdict is at best SIGNOFF OPEN.
 
+Two faults are planted as patches that the sign-off applies to a copy: the comparator's preamplifier gates
+wired ahead of its isolation resistors (`tests/faults/comparator_gates_before_isolation.patch`, caught by the
+bandwidth row) and a detector unit whose base lands on the wrong net (`tests/faults/detector_base_swap.patch`,
+caught by LVS).
+
 ## Tools
 
-ngspice 45 with XSPICE `d_cosim`, Verilator (through ngspice's `vlnggen` script), xschem, GNU make, Python 3
-with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+ngspice 45 with XSPICE `d_cosim`, Verilator (through ngspice's `vlnggen` script), xschem, Magic, Netgen and
+KLayout with the kit's decks, GNU make, Python 3 with the packages of `requirements.txt`, and the IHP SG13G2
+kit under `$PDK_ROOT`.
+
+## Records
+
+Runs too long for CI are make targets (`make records`, or one by name), each writing its own folder under
+`build/records/`. The table gives what they printed. Every run here had the detector and TIA extracted and the
+other blocks on the schematic, as in CI. Failures are listed too. All but `trim-second-draw` and `dac-settling`
+ran before the DAC's source resistors followed the 155 ohm loads (1.67 mV an LSB then, 1.5 mV now). That change
+moves the offset of the staircase runs and the trim residuals of `crossed`, not their steps, bandwidths or
+start-up.
+
+| target | what it runs | result |
+|---|---|---|
+| `mismatch` | staircase over 20 mismatch seeds at ss_hot | Ic0 383 to 440 uA, sigma 4.1% of the mean (budget 5%). Smallest staircase step 24.49 to 26.64 mV, mean 25.33, sigma 0.55, mean minus three sigma 23.7 mV (budget 20 mV) |
+| `trim-second-draw` | `trim` at ss_cold on a second draw of 40 seeds | 40 of 40 runs finished, 40 within 4 mV, from -2.83 to +1.91 mV, sigma 1.21 mV. Offset before the search sigma 8.11 mV |
+| `startup-second-draw` | 10 ns power-up of `startup` at ss_cold, 40 seeds of a second draw | 40 of 40 runs finished, settled 339.8 to 349.2 ns after the supply crossed 1.0 V, Ic0 sigma 3.8% |
+| `comparator-offset` | comparator with the bias cell over 40 seeds at ss_cold | offset sigma 0.89 mV (budget 1 mV), from -2.05 to +1.95 mV, hysteresis at most 0.30 mV, decision 0.98 to 1.41 ns after the strobe |
+| `dac-settling` | whole circuit from the settled point, steps of 16, 1 and 4 LSB through kit buffers, five corners | 1 LSB is 1.49 to 1.54 mV. Every 1 and 4 LSB step lies within 0.022 LSB of its final value 15 ns after the change and within 0.007 LSB after 20 ns |
+| `settling` | 150 ns of PRBS at ss_hot from the no-carrier point against the eye's settled start | smallest step 24.298 against 24.295 mV and no symbol error in the last 64 symbols, but the largest step error is 1.42%, against 1%. The base-bias filter (35 ns) is 4.3 time constants from its start at 150 ns, which leaves about 1.4%. Missed, and on the pending list |
+| `crossed` | `ac`, `stability`, `startup` and `trim` (2 seeds) at six crossed corners | every row met but one. At ss transistors with fast passives, 1.08 V and 85 C the reference current settles 1781 ns after the supply crosses 1.0 V on the 100 us ramp, against 1000 ns, and is on the pending list. Bandwidth 4.50 to 5.35 GHz, phase margin 98.9 to 127.8 degrees, 10 ns start-up 220.6 to 348.0 ns, residuals -1.58 to +0.15 mV |
+| `crossed-eye` | `eye` at ff, 85 C, 1.08 V and at ss, -20 C, 1.32 V | steps 30.16 and 58.36 mV, ratio 0.974 and 0.968, SNR 32.51 and 36.49 dB |
+
+The crossed corners are slow and cold at 1.32 V (`ss_cold_high`), fast and hot at 1.08 V (`ff_hot_low`),
+typical transistors with slow and with fast passives (`tt_passives_slow`, `tt_passives_fast`), and slow
+transistors with fast passives and the reverse at the opposite supply and temperature (`ss_passives_fast`,
+`ff_passives_slow`), in `benches/design.toml`.
 
 ## CPU time
 
@@ -132,18 +195,15 @@ clean-clone `.ci/run`, each on one thread, with up to eight runs sharing the eig
 
 | bench | time a run | runs in a sign-off | sum |
 |---|---|---|---|
-| `function` | 24.7 to 25.8 min (2.9 us of search, then 66 ns of carrier) | 5 | 126 min |
-| `trim` | 1.9 to 3.1 min | 40 | 94 min |
-| `eye` | 8.9 to 9.3 min (20 ns of carrier at steps of at most 0.4 ps, and `.noise`) | 5 | 46 min |
-| `startup` | 1.4 to 2.0 min | 10 | 16 min |
+| `function` | 25.7 to 26.4 min (2.9 us of search, then 66 ns of carrier) | 5 | 130 min |
+| `eye` | 11.4 to 11.9 min (a short and a full staircase, 14.4 ns of eye, `.noise`) | 5 | 58 min |
+| `trim` | 0.7 to 0.9 min (from the settled point, 16-cycle wait) | 40 | 32 min |
+| `startup` | 1.6 to 2.4 min | 10 | 19 min |
 | `ac`, `stability` | under 10 s | 6 | under 1 min |
+| `detector`, `tia` configurations | DRC, LVS, extraction, one row and the planted fault | 2 | under 1 min |
 
-The whole `.ci/run` took 2617 s (44 minutes), over the 30 minutes we aim for. The runs add up to about 280
-minutes, 35 minutes on eight cores, and `signoff run` started the five `function` runs 17 minutes in, after
-the `trim` seeds, so those set the end.
-
-A 1 ns carrier run of the whole circuit at tt with the code held gave about 1,350 time points a nanosecond
-with the trapezoidal rule at a relative tolerance of 1e-3, about three Newton iterations a point, and 2.7 ms
-an iteration on one core. A 200 ns run of the search clock gave about 24 points a clock edge. In a profile of a
-short carrier run the PSP evaluation of the MOS devices took the largest share, so the device count of the
-DAC, the comparator and the kit buffers sets the cost of every bench.
+The whole `.ci/run` took 39 minutes 14 s (233 CPU minutes), within the plan's 40 minutes and over the 30 minutes
+that we aim for. `signoff run` starts the runs in the order of the rows, so the five `function` runs started
+10.5 minutes in, after the `eye` runs and the 40 `trim` seeds, and set the end. About 91% of the time points of
+a `function` run fall in its 66 ns of carrier, which it runs with the trapezoidal rule at a relative tolerance
+of 2e-3. It has not been timed on two cores.
