@@ -33,24 +33,23 @@ the search within half an LSB.
 The extracted column comes from the `signoff run` that `.ci/run` made on a clean clone of this revision, with the
 detector and the TIA drawn and extracted (capacitance only) and the other blocks on their schematics. The
 schematic column comes from `signoff sim --schematic` runs of the same benches on the same revision, with every
-block on its schematic (the targets `schematic`, `schematic-trim` and `schematic-function` hold them), except
-where a cell says otherwise. All five corners of the specification ran (tt at 1.2 V and
-27 C, ss_hot and ss_cold at 1.08 V, ff_cold and ff_hot at 1.32 V, hot 85 C and cold -20 C), except where a row
-names fewer. The limit is the specification's, and the plan's budget follows in parentheses.
+block on its schematic (the targets `schematic`, `schematic-trim` and `schematic-function` hold them). All five
+corners of the specification ran (tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.08 V, ff_cold and ff_hot at
+1.32 V, hot 85 C and cold -20 C), except where a row or a cell names fewer. The limit is the specification's, and the plan's budget follows in parentheses.
 
 | row | limit (budget) | schematic, worst corner | extracted core, worst corner | bench |
 |---|---|---|---|---|
-| smallest eye step | at least 20 mV (26 schematic, 24 extracted) | @SCH_STEP@ | 24.37 mV at ss_hot, 43.09 at tt | `eye` |
-| step ratio | at least 0.7 (0.78) | @SCH_RATIO@ | 0.861 at ss_cold, 0.978 at tt | `eye` |
-| SNR, 10 MHz to 10 GHz, from .noise | at least 27 dB (29) | @SCH_SNR@ | 30.36 dB at ss_hot, 34.88 at tt | `eye` |
+| smallest eye step | at least 20 mV (26 schematic, 24 extracted) | 24.50 mV at ss_hot, 43.34 at tt | 24.37 mV at ss_hot, 43.09 at tt | `eye` |
+| step ratio | at least 0.7 (0.78) | 0.866 at ss_cold, 0.979 at tt | 0.861 at ss_cold, 0.978 at tt | `eye` |
+| SNR, 10 MHz to 10 GHz, from .noise | at least 27 dB (29) | 30.21 dB at ss_hot, 34.76 at tt | 30.36 dB at ss_hot, 34.88 at tt | `eye` |
 | bandwidth, collector node to output | at least 3.5 GHz (4.2 schematic, 3.9 extracted), stretch 5 | 4.50 GHz | 4.14 GHz | `ac` at ss_hot |
 | TIA phase margin | at least 45 degrees (55) | 102.1 at ff_cold | 101.6 at ff_cold | `stability` |
-| bias start-up after 1.0 V, 10 ns ramp | at most 1000 ns (400) | @SCH_START@ | 343 ns at ss_cold | `startup` |
-| bias start-up, 100 us ramp | at most 1000 ns | @SCH_START_SLOW@ | settled before 1.0 V at every corner | `startup` |
-| offset after the search | 38 of 40 seeds within 4 mV | @SCH_TRIM@ | 40 of 40, from -2.30 to +2.61 mV, sigma 1.05 mV | `trim` at ss_cold, 40 seeds |
-| offset before the search | reported (sigma 10 mV) | @SCH_TRIM_BEFORE@ | sigma 9.48 mV, from -15.3 to +20.2 mV | same run |
-| supply power while receiving data | at most 13 mW (11.4) | @SCH_POWER@ | 12.61 mW | `function` at tt |
-| symbol errors in the decoded window, whole circuit | none, at tt and at every corner | @SCH_FUNCTION@ | 0 at every corner | `function` |
+| bias start-up after 1.0 V, 10 ns ramp | at most 1000 ns (400) | 343 ns at ss_cold | 343 ns at ss_cold | `startup` |
+| bias start-up, 100 us ramp | at most 1000 ns | settled before 1.0 V at every corner | settled before 1.0 V at every corner | `startup` |
+| offset after the search | 38 of 40 seeds within 4 mV | 40 of 40, from -2.18 to +2.17 mV, sigma 0.96 mV | 40 of 40, from -2.30 to +2.61 mV, sigma 1.05 mV | `trim` at ss_cold, 40 seeds |
+| offset before the search | reported (sigma 10 mV) | sigma 8.22 mV, from -18.1 to +15.1 mV | sigma 9.48 mV, from -15.3 to +20.2 mV | same run |
+| supply power while receiving data | at most 13 mW (11.4) | 12.61 mW | 12.61 mW | `function` at tt |
+| symbol errors in the decoded window, whole circuit | none, at tt and at every corner | 0 at tt (run at tt only) | 0 at every corner | `function` |
 
 In the extracted `function` runs the search ended 2.895 us after the supply started, on code 31 (32 at ss_hot),
 with -0.80 to +0.74 mV left at the output once `done` had added its half LSB. The eye in the decoded window had
@@ -58,13 +57,14 @@ a smallest step of 39.84 mV at tt and 22.80 mV at ss_hot. At ff_hot the whole ci
 level of the `eye` staircase lay within 0.05% of its target at every corner, and Ic0 was 412 to 547 uA.
 
 The extracted core meets every binding row and the plan's extracted budgets for the step (24 mV) and the
-bandwidth (3.9 GHz). Three budgets are missed, and they stand in `signoff/pending` with their figures:
+bandwidth (3.9 GHz). Four budgets are missed, and they stand in `signoff/pending` with their figures:
 
 - The smallest step at ss_hot misses the plan's 26 mV on the schematic. Five attempts at the gain and bandwidth
   trade are in the design notes. At 1.08 V the collector floor, the RF drop of 2 Ic0 and the converter's tail
   floor fix the TIA's operating point, so transimpedance and bandwidth trade at a nearly fixed product.
 - The power at tt is 12.61 mW against the plan's 11.4 mW. The converter draws 4.3 mA against 3.0 mA, and the
   DAC 0.64 mA against 0.6 mA.
+- The converter's output pole with its load is 6.75 GHz at ss_hot against the plan's 8 GHz.
 - The bandwidth misses the stretch row's 5 GHz.
 
 Rows of the specification that are not built yet (the model, the logic bench and the flow) are listed in
@@ -84,7 +84,9 @@ DRC in the kit's deck, LVS and capacitance extraction, and one row on the block 
 - `tia` (19.7 x 17.4 um): the NMOS in 10 fingers of 10 um with its guard ring, RD and RF in rppd. Its `in` and
   `fb` pads abut the detector's collector bar, so the collector net is a short abutting wire.
 
-| drawn cell | DRC | LVS | wiring | row on the block alone |
+The figures below come from the same clean-clone CI run, on the extracted cells.
+
+| drawn cell | DRC | LVS | wiring capacitance | row on the block alone |
 |---|---|---|---|---|
 | `detector` | no error | matched | 57.0 fF | smallest step of the collector current, 8.76 uA at ss_hot against at least 8 uA |
 | `tia` | no error | matched | 54.1 fF | transimpedance bandwidth into 150 fF, 7.86 GHz at ss_hot against at least 7 GHz |
