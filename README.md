@@ -25,7 +25,7 @@ comparison.
 
 The replica that sets Ic0 is fed partly from the constant-gm core and partly from its own Vbe across an rppd
 resistor, so Ic0 stays flat over temperature (415 and 412 uA at the slow corners, 468 uA at tt, 534 and
-547 uA at the fast corners). The DAC adds its half LSB only once `done` rises, which centres the residual of
+547 uA at the fast corners, at the no-carrier point of the `eye` runs in the CI run below, extracted core). The DAC adds its half LSB only once `done` rises, which centres the residual of
 the search within half an LSB.
 
 ## Results
