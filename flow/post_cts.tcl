@@ -1,0 +1,7 @@
+# Port delays count from the built tree, then setup and hold repair.
+set ::clock_tree_built 1
+source $::env(SEARCH_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
