@@ -4,8 +4,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/stimulus/eye.inc build/stimulus/function.inc build/stimulus/settling.inc
 PYTHON ?= python3
 
-.PHONY: all netlists stimulus layout pictures test signoff eye clean records
-all: netlists cosim stimulus layout
+.PHONY: all netlists stimulus layout pictures test signoff eye clean records logic-tools
+all: netlists cosim stimulus layout logic-tools
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -62,6 +62,18 @@ build/stimulus/settling.inc: pam4/prbs.py Makefile $(PACKAGES)
 	$(PYTHON) -m pam4.prbs --symbols 750 --seed 1 --period 200p --edge 20p --out $@
 
 include rtl/cosim.mk
+
+# LOGIC
+# The logic and flow benches build their own work in the run folder, so only
+# their tools and the stock flow are checked here.
+FLOW_HOME ?= /opt/orfs/flow
+
+logic-tools:
+	@for tool in iverilog vvp yosys openroad; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -f $(FLOW_HOME)/Makefile -a -d $(FLOW_HOME)/platforms/ihp-sg13g2 || \
+	  { echo "missing the stock flow with ihp-sg13g2 under $(FLOW_HOME)"; exit 1; }
 
 # CHECKS
 test: $(PACKAGES)
