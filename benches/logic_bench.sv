@@ -64,8 +64,8 @@ module search_loop #(
     start_mv  = target_mv;
   endtask
 
-  // Icarus 13 finds every concatenation unknown in $isunknown, so the checks
-  // reduce the outputs with an exclusive or, which any X or Z makes X.
+  // Icarus 13 gave 1 from $isunknown on a concatenation of known bits, so the
+  // checks reduce the outputs with an exclusive or, which any X or Z makes X.
   always @(code or done) begin
     if ((^{code, done}) !== 1'bx) begin
       start_mv  = output_mv();
@@ -263,10 +263,13 @@ module search_loop #(
         fail($sformatf("reset %0d: code=%0d strobe=%b done=%b just after reset", index, code, strobe, done));
       strobes = 0;
       repeat (1 + $unsigned($random(seed)) % 5) @(posedge clk);
-      if (index % 8 == 4) @(posedge clk);
-      else release_reset();
-      rst_n = 1'b1;
-      released = $realtime;
+      if (index % 8 == 4) begin
+        @(posedge clk);
+        rst_n = 1'b1;
+        released = $realtime;
+      end else begin
+        release_reset();
+      end
       judge();
     end
   endtask
