@@ -349,3 +349,21 @@ the converter loads went from 137 to 155 ohm, the whole-circuit
 a range near +-53 mV, where the design sets 1.5 mV and +-48 mV. The source
 resistors of both transconductors went from 3.78 to 4.25 um to follow, which
 gave 1.49 to 1.54 mV over the five corners in the same bench.
+
+Logic bench traps
+-----------------
+
+The first runs of the ``logic`` bench counted failures in a search that was
+right. Each came from the bench.
+
+- Icarus 13 gave 1 from ``$isunknown`` on a concatenation of known bits, so
+  every output counted as unknown and the loop model ignored every code
+  change. The bench now reduces the outputs with an exclusive or, which any X
+  or Z makes X.
+- A reset held low from its declaration gives no falling edge, so the
+  search's registers stayed unknown until the first clock edge. The bench
+  now drives the reset low at the start.
+- A reset that fell on a falling clock edge met the under-reset check in the
+  same time step, before the registers had cleared. The check now starts in
+  the time step after the reset edge, and a separate check 1 ps after each
+  reset covers the edge itself.

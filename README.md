@@ -67,8 +67,8 @@ bandwidth (3.9 GHz). Four budgets are missed, and they stand in `signoff/pending
 - The converter's output pole with its load is 6.75 GHz at ss_hot against the plan's 8 GHz.
 - The bandwidth misses the stretch row's 5 GHz.
 
-Rows of the specification that are not built yet (the model, the logic bench and the flow) are listed in
-`signoff/pending` too, which CI prints.
+Rows of the specification that are not built yet (the model) are listed in `signoff/pending` too, which CI
+prints. The logic rows are in the section below, from runs outside CI.
 
 ## Layout
 
@@ -96,6 +96,55 @@ The figures below come from the same clean-clone CI run, on the extracted cells.
 ![tia](layout/tia.png)
 
 `make pictures` renders both pictures from the built GDS with KLayout (`layout/picture.py`).
+
+## Logic
+
+The search is judged by two command benches without corners, `logic` and `flow`. Neither SPICE corner bears on
+them. The logic bench spans the DAC's LSB over the corners itself, and the flow times the kit's own slow and
+fast Liberty corners.
+
+`logic` compiles `rtl/offset_search.sv` with `benches/logic_bench.sv` in Icarus. The bench closes the loop
+around a behavioural model.
+
+- The DAC adds (code - 32 + done/2) x LSB to the untrimmed offset.
+- The output follows each code change with one pole, which leaves 0.1 LSB of a 16 LSB step after 15 ns.
+- The comparator samples the output at the strobe's rising edge and decides 2 ns later against its input
+  offset.
+
+It sweeps the untrimmed offset from -50 to +50 mV in 0.1 mV steps with a wait of 16 cycles, as in `trim`,
+at LSBs of 1.49, 1.50 and 1.54 mV and comparator offsets of -1, 0 and +1 mV. It then sweeps once more with the
+full 256-cycle wait at 1.5 mV. Each residual, once `done` has added its half LSB, must lie within half an LSB
+plus the comparator offset and the settling residue at the strobe (0.018 LSB). An offset beyond the DAC's
+range must end on code 0 or 63. Away from a decision threshold the code must be the ideal search's. Each
+search must give six strobes, none sooner than 15 ns after a code change or before the wait is over, and must
+hold its code after `done`. The reset test asserts and releases `rst_n` at seeded random points of the wait
+and the search, some on a clock edge (400 times with the short wait, 40 with the full one). It fails on any X
+or Z on `code`, `strobe` or `done`, checks that the code is 32 under reset, and judges the search after each
+release as above. The bench prints `failures`.
+
+`flow` runs the stock OpenROAD flow scripts of `$FLOW_HOME` on the search with `flow/config.mk`, in the run
+folder, on one core.
+
+- The clock is 100 MHz, with derates of 0.95 early and 1.05 late on cells and nets (`flow/offset_search.sdc`).
+- Timing is repaired and reported at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners together, with
+  0.1 ns of setup and hold margin.
+- Port delays count from the mean clock arrival at the registers, so the SDC is read again once the clock tree
+  is built (`flow/post_cts.tcl`), and timing repair runs there.
+- The clock tree clusters at most 8 sinks, tracks follow the cells' grid (`flow/tracks.tcl`), and fill has no
+  decap cells.
+
+The bench prints the worst setup and hold slack over both corners from the flow's final report, and the
+router's violations, and fails on a failed step, a missing report or an SDC without its derates.
+
+These results come from `signoff sim` runs of both benches on this revision. CI has not run them yet.
+
+| row | limit | result | bench |
+|---|---|---|---|
+| `logic_bench` | no failure | 0 failures in 10,450 searches and 440 resets, no unknown output. Residuals within 0.500 LSB of the comparator's threshold, strobes 20 ns after a code change | `logic` |
+| `logic_slack` | at least 0 ns | 0.116 ns, hold at the fast corner. Setup 4.46 ns at the slow corner | `flow` |
+| `logic_route` | no violation | 0 | `flow` |
+
+The routed search has 111 cells, 26 of them registers, in a core of 5,988 um².
 
 ## Ports
 
@@ -154,16 +203,19 @@ the layouts, the stimulus and the search models, runs the tests, runs `signoff r
 repository. Only a verdict of SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending` the
 verdict is at best SIGNOFF OPEN.
 
-Two faults are planted as patches that the sign-off applies to a copy: the comparator's preamplifier gates
+Three faults are planted as patches that the sign-off applies to a copy: the comparator's preamplifier gates
 wired ahead of its isolation resistors (`tests/faults/comparator_gates_before_isolation.patch`, caught by the
-bandwidth row) and a detector unit whose base lands on the wrong net (`tests/faults/detector_base_swap.patch`,
-caught by LVS).
+bandwidth row), a detector unit whose base lands on the wrong net (`tests/faults/detector_base_swap.patch`,
+caught by LVS), and a search that raises `done` one step early and leaves bit 0 set without a decision
+(`tests/faults/search_done_one_step_early.patch`, caught by the `logic_bench` row). In a `signoff sim` run of a
+patched copy the logic bench counted 19,031 failures, with residuals up to 1.5 LSB above the threshold.
 
 ## Tools
 
 ngspice 45 with XSPICE `d_cosim`, Verilator (through ngspice's `vlnggen` script), xschem, Magic, Netgen and
-KLayout with the kit's decks, GNU make, Python 3 with the packages of `requirements.txt`, and the IHP SG13G2
-kit under `$PDK_ROOT`.
+KLayout with the kit's decks, Icarus Verilog 13, Yosys 0.69 with its slang front end, OpenROAD 26Q2 and the
+OpenROAD flow scripts under `$FLOW_HOME`, GNU make, Python 3 with the packages of `requirements.txt`, and the
+IHP SG13G2 kit under `$PDK_ROOT`. `make all` checks that the logic tools and the flow are there.
 
 ## Records
 
@@ -203,9 +255,12 @@ clean-clone `.ci/run`, each on one thread, with up to eight runs sharing the eig
 | `startup` | 1.6 to 2.4 min | 10 | 19 min |
 | `ac`, `stability` | under 10 s | 6 | under 1 min |
 | `detector`, `tia` configurations | DRC, LVS, extraction, one row and the planted fault | 2 | under 1 min |
+| `logic` | 12 s (10,450 searches in Icarus), from `signoff sim` outside CI | 2, with its planted fault | under 1 min |
+| `flow` | 2.1 min on one core, from `signoff sim` outside CI | 1 | 2 min |
 
 The whole `.ci/run` took 39 minutes 14 s (233 CPU minutes), within the plan's 40 minutes and over the 30 minutes
 that we aim for. `signoff run` starts the runs in the order of the rows, so the five `function` runs started
 10.5 minutes in, after the `eye` runs and the 40 `trim` seeds, and set the end. About 91% of the time points of
 a `function` run fall in its 66 ns of carrier, which it runs with the trapezoidal rule at a relative tolerance
-of 2e-3. It has not been timed on two cores.
+of 2e-3. It has not been timed on two cores. The `logic` and `flow` benches were not in that run. With the
+planted logic fault they add about 2.5 CPU minutes.
