@@ -1,5 +1,4 @@
-# Offset search on the stock ihp-sg13g2 platform. The bench command passes
-# DESIGN_CONFIG, WORK_HOME and NUM_CORES.
+# benches/flow.py passes DESIGN_CONFIG, WORK_HOME and NUM_CORES.
 
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 

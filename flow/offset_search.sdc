@@ -1,5 +1,5 @@
-# Offset search at 100 MHz. The flow reads this file at the floorplan and
-# again once the clock tree is built (post_cts.tcl).
+# The flow reads this file at the floorplan and again once the clock tree is
+# built (post_cts.tcl).
 
 current_design offset_search
 
@@ -17,7 +17,7 @@ foreach kind {-cell_delay -net_delay} {
 
 # ELECTRICAL
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
-set_load 0.01 [all_outputs]
+set_load 0.01 [all_outputs]  ;# a kit buffer and its wire, in pF
 set_max_fanout 8 [current_design]
 
 # PORTS
@@ -28,9 +28,9 @@ set outside [at_mean_arrival clk]
 set inputs [get_ports {decision rst_n}]
 set outputs [get_ports {code[*] strobe done}]
 
-# The comparator decides within 2 ns of the strobe, which leaves this logic's
-# output budget and is read two cycles later. rst_n comes from the power-up
-# reset through kit buffers.
+# decision settles within 4 ns of the edge that raises strobe (2 ns of output
+# budget, 2 ns in the comparator), and the search reads it two cycles later.
+# rst_n comes from the power-up reset through kit buffers.
 set_input_delay {*}$outside -max 4.0 $inputs
 set_input_delay {*}$outside -min 0.5 $inputs
 set_output_delay {*}$outside -max 2.0 $outputs
