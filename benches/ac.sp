@@ -50,6 +50,7 @@ let tia_device_top_ma = (i(vtia) - i(vdetector))*1000
 echo "tia_device_top_ma = $&tia_device_top_ma"
 alter iin dc = 0
 ac dec 40 1e6 100e9
+wrdata ac_response.txt v(outp)-v(outn)
 let zdiff = db(v(outp) - v(outn))
 let ztia = db(v(tout))
 meas ac mid_db find zdiff at=300e6

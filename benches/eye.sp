@@ -27,5 +27,6 @@ alterparam a3 = 0
 reset
 noise v(outp,outn) vacp dec 20 10e6 10e9 1
 print all > noise.txt
+wrdata noise_spectrum.txt noise1.onoise_spectrum
 .endc
 .end
