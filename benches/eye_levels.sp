@@ -81,6 +81,7 @@ foreach pass 1 2
     set a3v = "$&corrected"
   end
 end
+wrdata detector_current.txt i(vdetector)
 echo "amplitude_0 = $a0v"
 echo "amplitude_1 = $a1v"
 echo "amplitude_2 = $a2v"
