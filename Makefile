@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/stimulus/eye.inc build/stimulus/function.inc build/stimulus/settling.inc
 PYTHON ?= python3
 
-.PHONY: all netlists stimulus layout pictures test signoff eye clean records
+.PHONY: all netlists stimulus layout pictures test signoff eye clean records datasheet plots
 all: netlists cosim stimulus layout
 
 # NETLISTS
@@ -118,6 +118,20 @@ schematic-trim: all
 
 schematic-function: all
 	$(RECORD) signoff/vilrect.toml function --schematic --corner tt
+
+# DATASHEET
+# Eye, ac and trim runs on the extracted core for the datasheet's plots, then the plots.
+DATASHEET_RUNS := build/records/datasheet
+DATASHEET_JOBS ?= 2
+
+datasheet: all
+	signoff sim signoff/vilrect.toml eye --corner tt,ss_hot -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/eye
+	signoff sim signoff/vilrect.toml ac --corner tt,ss_hot -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/ac
+	signoff sim signoff/vilrect.toml trim --corner ss_cold --samples 40 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/trim
+	$(MAKE) plots
+
+plots: $(PACKAGES) build/stimulus/eye.inc
+	env PYTHONPATH=. $(PYTHON) doc/plots.py $(DATASHEET_RUNS)
 
 clean:
 	rm -rf build/xschem build/stimulus build/cosim build/signoff build/layout $(PACKAGES)
