@@ -135,8 +135,10 @@ def plot_noise(root, target):
         folder = run_folder(root, "eye", corner)
         data = read_columns(os.path.join(folder, "noise_spectrum.txt"), 2)
         total = printed(os.path.join(folder, "command.log"), "noise_uv")
-        axis.loglog(data[:, 0], data[:, 1] * 1e9, label=f"{corner}, {view(folder)}, {total:.0f} uV rms")
+        label = f"{corner}, {view(folder)}, {total:.0f} uV rms, 10 MHz to 10 GHz"
+        axis.semilogx(data[:, 0], data[:, 1] * 1e9, label=label)
     axis.set_xlim(1e7, 1e10)
+    axis.set_ylim(bottom=0)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/sqrt(Hz))")
     axis.set_title("Differential output noise with no carrier, from .noise", fontsize=9)
@@ -196,7 +198,7 @@ def plot_staircase(folders, target):
         for name, label, style in (("transistor", "transistors", "-"), ("model", "model", "--")):
             time, value = read_waveform(os.path.join(folder, f"staircase_{name}.txt"))
             axis.plot(time * 1e9, value * 1e3, style, label=label)
-        axis.set_title(os.path.basename(folder), fontsize=9)
+        axis.set_title(f"{os.path.basename(folder)}, model against transistors", fontsize=9)
         axis.set_xlabel("time (ns)")
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("outp - outn (mV)")
