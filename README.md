@@ -20,8 +20,8 @@ their extracted layout.
 The published receiver squares the carrier with NMOS devices biased near threshold in 65 nm CMOS (Kim et al.,
 "A Millimeter-Wave CMOS Transceiver With Digitally Pre-Distorted PAM-4 Modulation for Contactless
 Communications", IEEE JSSC, Section V). At 127 GHz an HBT keeps most of the base swing on its junction and its
-exponential law gives a well-defined square term, so we use the npn13G2 pair. The datasheet will record the
-comparison.
+exponential law gives a well-defined square term, so we use the npn13G2 pair. The datasheet
+(`doc/datasheet.md`) records the comparison with the figures of both.
 
 The replica that sets Ic0 is fed partly from the constant-gm core and partly from its own Vbe across an rppd
 resistor, so Ic0 stays flat over temperature (415 and 412 uA at the slow corners, 468 uA at tt, 534 and
@@ -144,7 +144,14 @@ The tests of the measurement package:
 
     make test
 
-Both install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which builds the netlists,
+The runs behind the datasheet's plots (`eye` and `ac` at tt and ss_hot, `trim` over 40 seeds at ss_cold, all on
+the extracted core, about 50 CPU minutes), then the plots:
+
+    make datasheet
+
+`make plots` draws the plots again from those runs alone.
+
+All of these install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which builds the netlists,
 the layouts, the stimulus and the search models, runs the tests, runs `signoff run` on every configuration in
 `signoff/` and prints `signoff/pending`.
 
