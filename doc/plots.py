@@ -21,7 +21,7 @@ STIMULUS = os.path.join(ROOT, "build", "stimulus", "eye.inc")
 LEAD_IN = 8  # symbols that the eye bench leaves out
 CORNERS = ("tt", "ss_hot")
 LEVELS_MV = (10, 24.5, 33.2, 40)
-STAIR = 1.5e-9  # s a level in the measured staircase
+STAIR = 1.5e-9  # length of each level of the measured staircase, s
 DPI = 100
 
 

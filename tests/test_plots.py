@@ -7,9 +7,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
-specification = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
-plots = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(plots)
+source = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
+plots = importlib.util.module_from_spec(source)
+source.loader.exec_module(plots)
 
 
 def model_run(tmp_path, model="staircase_model.txt", transistor="staircase_transistor.txt"):
