@@ -4,8 +4,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/stimulus/eye.inc build/stimulus/function.inc build/stimulus/settling.inc
 PYTHON ?= python3
 
-.PHONY: all netlists stimulus layout pictures test signoff eye clean records
-all: netlists cosim stimulus layout
+.PHONY: all netlists stimulus layout model pictures test signoff eye clean records
+all: netlists cosim stimulus layout model
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -62,6 +62,15 @@ build/stimulus/settling.inc: pam4/prbs.py Makefile $(PACKAGES)
 	$(PYTHON) -m pam4.prbs --symbols 750 --seed 1 --period 200p --edge 20p --out $@
 
 include rtl/cosim.mk
+
+# MODEL
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
 
 # CHECKS
 test: $(PACKAGES)
@@ -120,4 +129,4 @@ schematic-function: all
 	$(RECORD) signoff/vilrect.toml function --schematic --corner tt
 
 clean:
-	rm -rf build/xschem build/stimulus build/cosim build/signoff build/layout $(PACKAGES)
+	rm -rf build/xschem build/stimulus build/cosim build/signoff build/layout build/model $(PACKAGES)

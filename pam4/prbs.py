@@ -7,20 +7,20 @@ import numpy as np
 from pam4.units import parse_value
 
 # feedback taps of x^n + x^m + 1
-POLYNOMIALS = {7: (7, 6), 9: (9, 5)}
+POLYNOMIALS = {7: (7, 6), 9: (9, 5), 15: (15, 14)}
 
 # Gray code, (first bit, second bit) to level
 GRAY = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
 
 
 def prbs_bits(order, seed, count):
-    """Bits of PRBS7 (x^7 + x^6 + 1) or PRBS9 (x^9 + x^5 + 1).
+    """Bits of PRBS7 (x^7 + x^6 + 1), PRBS9 (x^9 + x^5 + 1) or PRBS15 (x^15 + x^14 + 1).
 
     The seed is the first `order` bits of the stream, most significant bit first.
     Every later bit is b[k] = b[k - n] xor b[k - m].
     """
     if order not in POLYNOMIALS:
-        raise ValueError(f"PRBS order must be 7 or 9, not {order}")
+        raise ValueError(f"PRBS order must be one of {sorted(POLYNOMIALS)}, not {order}")
     if not 0 < seed < 2**order:
         raise ValueError(f"PRBS{order} seed must be in 1..{2**order - 1}, not {seed}")
     if count < 0:

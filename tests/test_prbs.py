@@ -5,7 +5,7 @@ from pam4.prbs import main, prbs_bits, prbs_symbols, pwl_points, read_header
 from pam4.units import parse_value
 
 
-@pytest.mark.parametrize("order, taps", [(7, (7, 6)), (9, (9, 5))])
+@pytest.mark.parametrize("order, taps", [(7, (7, 6)), (9, (9, 5)), (15, (15, 14))])
 def test_recurrence_and_period(order, taps):
     period = 2**order - 1
     bits = prbs_bits(order, 1, 3 * period)
