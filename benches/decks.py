@@ -37,6 +37,11 @@ def run_deck(folder, name, source):
         f".include {os.environ['SIGNOFF_NETLIST']}",
         resolve(rest),
     ])
+    return run_text(folder, name, text)
+
+
+def run_text(folder, name, text):
+    """Run a deck as written, in folder, and return its output."""
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as file:
         file.write(text)

@@ -1,0 +1,251 @@
+import math
+import os
+import resource
+import tomllib
+
+import numpy as np
+
+from decks import prepare, printed, run_bench, run_deck, run_text
+from eye import settle_start
+
+from pam4.eye import measure_eye, read_waveform
+from pam4.prbs import prbs_symbols, pwl_points
+from pam4.requirement import balance
+
+MODELS = ("detector", "tia", "lowpass", "converter", "trim_dac")
+LEVELS = np.array([0.010, 0.0245, 0.0332, 0.040])   # V, carrier amplitude at each base
+PERIOD = 200e-12
+EDGE = 20e-12
+SYMBOLS = 4000
+SKIP = 8            # symbols while the poles settle from the first symbol's point
+SEED = 1
+
+# The fastest low-pass corner is the ff corners' rhigh (bcs) and MIM (bcs)
+# on the 10 MHz nominal, as the architecture gives it under Ports. This
+# bench measures it at ff_cold and ff_hot.
+FASTEST_CORNER = 14.8e6
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+
+def thermal_voltage():
+    return BOLTZMANN * (float(os.environ["SIGNOFF_TEMP"]) + 273.15) / CHARGE
+
+
+def specification_max(row):
+    with open("signoff/vilrect.limits.toml", "rb") as file:
+        rows = tomllib.load(file)["spec"]
+    return next(entry["max"] for entry in rows if entry["name"] == row)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def figures(log, names):
+    return {name: printed(log, name) for name in names}
+
+
+# BLOCKS
+
+def write_operating_point(folder, values):
+    with open(os.path.join(folder, "model_operating_point.inc"), "w") as file:
+        for name, value in values.items():
+            file.write(f".param {name}={value:.8g}\n")
+
+
+def detector_steps(ic0, eta, amplitudes):
+    currents = 2 * ic0 * np.i0(eta * np.asarray(amplitudes) / thermal_voltage())
+    return np.diff(currents)
+
+
+def fit_eta(ic0, amplitudes, currents):
+    """Eta whose steps best match the measured steps, by least squares."""
+    measured = np.diff(currents)
+
+    def misfit(eta):
+        return float(np.sum((detector_steps(ic0, eta, amplitudes) - measured) ** 2))
+
+    low, high = 0.2, 1.2
+    for _ in range(4):
+        grid = np.linspace(low, high, 101)
+        best = grid[np.argmin([misfit(eta) for eta in grid])]
+        width = (high - low) / 50
+        low, high = best - width, best + width
+    return float(best)
+
+
+def characterise(folder):
+    tia = figures(run_deck(folder, "model_tia", "benches/model_tia.sp"),
+                  ("ic0_ua", "collector_v", "tout_v", "tia_zt_ohm", "tia_pole_ghz"))
+    for name, value in tia.items():
+        report(name, value)
+    write_operating_point(folder, {"collector_v": tia["collector_v"], "tout_v": tia["tout_v"]})
+
+    lowpass = figures(run_deck(folder, "model_lowpass", "benches/model_lowpass.sp"),
+                      ("filter_r_kohm", "filter_c_pf", "filter_corner_mhz"))
+    for name, value in lowpass.items():
+        report(name, value)
+
+    detector = figures(run_deck(folder, "model_detector", "benches/model_detector.sp"),
+                       ["ic0_ua"] + [f"{kind}_{index}_{unit}" for kind, unit in (("current", "ua"), ("amplitude", "mv"))
+                                     for index in range(4)])
+    ic0 = detector["ic0_ua"] * 1e-6
+    amplitudes = np.array([detector[f"amplitude_{index}_mv"] for index in range(4)]) * 1e-3
+    currents = np.array([detector[f"current_{index}_ua"] for index in range(4)]) * 1e-6
+    eta = fit_eta(ic0, amplitudes, currents)
+    report("detector_ic0_ua", ic0 * 1e6)
+    for index in range(4):
+        report(f"detector_amplitude_{index}_mv", amplitudes[index] * 1e3)
+    for index, (measured, fitted) in enumerate(zip(np.diff(currents), detector_steps(ic0, eta, amplitudes))):
+        report(f"detector_step_{index}{index + 1}_ua", measured * 1e6)
+        report(f"detector_fit_step_{index}{index + 1}_ua", fitted * 1e6)
+    report("detector_eta", eta)
+
+    converter = figures(run_deck(folder, "model_converter", "benches/model_converter.sp"),
+                        ("converter_gain", "converter_pole_ghz", "converter_vcm_v", "dac_lsb_mv", "dac_zero_mv",
+                         "dac_done_lsb"))
+    for name, value in converter.items():
+        report(name, value)
+
+    return {
+        "ic0": ic0, "eta": eta,
+        "zt": tia["tia_zt_ohm"], "tia_pole": tia["tia_pole_ghz"] * 1e9, "tout": tia["tout_v"],
+        "r": lowpass["filter_r_kohm"] * 1e3, "c": lowpass["filter_c_pf"] * 1e-12,
+        "corner": lowpass["filter_corner_mhz"] * 1e6,
+        "gain": converter["converter_gain"], "converter_pole": converter["converter_pole_ghz"] * 1e9,
+        "vcm": converter["converter_vcm_v"],
+        "lsb": converter["dac_lsb_mv"] * 1e-3, "zero": converter["dac_zero_mv"] * 1e-3,
+    }
+
+
+# MODEL RUNS
+
+def model_folder(folder):
+    place = os.path.join(folder, "model")
+    os.makedirs(place, exist_ok=True)
+    with open(os.path.join(place, ".spiceinit"), "w") as file:
+        for name in MODELS:
+            file.write(f"osdi {os.path.abspath(f'build/model/{name}.osdi')}\n")
+    return place
+
+
+def write_parameters(place, blocks, filter_r=None, filter_c=None, amplitudes=LEVELS):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    lines = [
+        f".temp {float(os.environ['SIGNOFF_TEMP']):g}",
+        f".param vdd={vdd:g}",
+        "".join(f".param a{index}={value:.8g} " for index, value in enumerate(amplitudes)),
+        f".model detector_model detector ic0={blocks['ic0']:.8g} eta={blocks['eta']:.8g}",
+        f".model tia_model tia zt={blocks['zt']:.8g} pole={blocks['tia_pole']:.8g} "
+        f"idetector={2 * blocks['ic0']:.8g} vout={blocks['tout']:.8g}",
+        f".model lowpass_model lowpass r={filter_r or blocks['r']:.8g} c={filter_c or blocks['c']:.8g}",
+        f".model converter_model converter gain={blocks['gain']:.8g} pole={blocks['converter_pole']:.8g} "
+        f"vcm={blocks['vcm']:.8g}",
+        f".model trim_dac_model trim_dac lsb={blocks['lsb']:.8g} zero={blocks['zero']:.8g} vdd={vdd:g}",
+    ]
+    with open(os.path.join(place, "model_parameters.inc"), "w") as file:
+        file.write("\n".join(lines) + "\n")
+
+
+def run_model(place, name, source):
+    with open(source) as file:
+        return run_text(place, name, file.read().replace("$ROOT", os.getcwd()))
+
+
+def tout_levels(blocks, amplitudes=LEVELS):
+    currents = 2 * blocks["ic0"] * np.i0(blocks["eta"] * np.asarray(amplitudes) / thermal_voltage())
+    return blocks["tout"] + blocks["zt"] * (currents - 2 * blocks["ic0"])
+
+
+def run_pattern(place, blocks, name, symbols, corner=None):
+    """The model on a pattern from the settled reference: output and reference waveforms."""
+    filter_c = 1 / (2 * math.pi * corner * blocks["r"]) if corner else None
+    write_parameters(place, blocks, filter_c=filter_c)
+    levels = tout_levels(blocks)
+    points = pwl_points(symbols, PERIOD, EDGE)
+    with open(os.path.join(place, "model_pattern.inc"), "w") as file:
+        file.write(f".param tstop={len(symbols) * PERIOD:.8g} ref_settled={levels[symbols].mean():.8g}\n")
+        file.write("vamplitude amplitude 0 pwl(\n")
+        file.writelines(f"+ {time:.12g} {LEVELS[level]:.6g}\n" for time, level in points)
+        file.write("+ )\n")
+    run_model(place, name, "benches/model_prbs.sp")
+    output = read_waveform(os.path.join(place, "prbs_output.txt"))
+    _, reference = read_waveform(os.path.join(place, "prbs_reference.txt"))
+    wander = float(np.abs(reference - levels[symbols].mean()).max())
+    return output, wander, float(np.mean(np.diff(levels)))
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    prepare(folder)
+
+    # BLOCKS AT THIS CORNER
+    blocks = characterise(folder)
+
+    # TRANSISTOR STAIRCASE
+    settled = settle_start(folder)
+    for name in ("stair_step_min_mv", "base_level_error_pct"):
+        report(f"transistor_{name}", settled[name])
+    for index in range(4):
+        report(f"transistor_base_level_{index}_mv", settled[f"base_level_{index}_mv"])
+
+    # MODEL STAIRCASE
+    # The same levels at the bases as the transistor staircase measured.
+    place = model_folder(folder)
+    measured = np.array([settled[f"base_level_{index}_mv"] for index in range(4)]) * 1e-3
+    write_parameters(place, blocks, amplitudes=measured)
+    log = run_model(place, "staircase", "benches/model_staircase.sp")
+    for index in range(3):
+        report(f"model_step_{index}{index + 1}_mv", printed(log, f"stair_step_{index}{index + 1}_mv"))
+    model_step = printed(log, "stair_step_min_mv")
+    transistor_step = settled["stair_step_min_mv"]
+    report("model_step_min_mv", model_step)
+    report("step_error_pct", 100 * abs(model_step - transistor_step) / transistor_step)
+    os.replace(os.path.join(place, "staircase_model.txt"), os.path.join(folder, "staircase_model.txt"))
+
+    # LONG PATTERN
+    # PRBS7 meets the data requirement. Thresholds are the midpoints of its
+    # settled levels, set once, and serve both patterns.
+    symbols = prbs_symbols(SYMBOLS, SEED, 7)
+    pattern = balance(symbols, PERIOD, FASTEST_CORNER)
+    if not pattern.meets:
+        raise ValueError("the long pattern does not meet the data requirement")
+    (time, output), wander, tout_step = run_pattern(place, blocks, "prbs7", symbols)
+    eye = measure_eye(time, output, symbols, PERIOD, skip=SKIP)
+    thresholds = (eye.levels[:-1] + eye.levels[1:]) / 2
+    errors = measure_eye(time, output, symbols, PERIOD, skip=SKIP, thresholds=thresholds).symbol_errors_fixed
+    report("long_prbs_symbols", eye.symbols_used)
+    report("long_prbs_errors", errors)
+    report("long_prbs_eye_min_mv", eye.height_min * 1e3)
+    report("long_prbs_step_min_mv", eye.step_min * 1e3)
+    for index, value in enumerate(thresholds):
+        report(f"threshold_{index}_mv", value * 1e3)
+    report("pattern_mean_steps", pattern.mean_steps)
+    report("pattern_longest_run", pattern.longest_run)
+    report("reference_wander_mv", wander * 1e3)
+    report("reference_wander_steps", wander / tout_step)
+
+    # PLAIN PRBS15 AT THE FASTEST CORNER
+    # It breaks the data requirement, so its errors are printed and gate nothing.
+    symbols = prbs_symbols(SYMBOLS, SEED, 15)
+    pattern = balance(symbols, PERIOD, FASTEST_CORNER)
+    (time, output), wander, tout_step = run_pattern(place, blocks, "prbs15", symbols, corner=FASTEST_CORNER)
+    fast = measure_eye(time, output, symbols, PERIOD, skip=SKIP, thresholds=thresholds)
+    report("prbs15_filter_corner_mhz", FASTEST_CORNER / 1e6)
+    report("prbs15_errors", fast.symbol_errors_fixed)
+    report("prbs15_pattern_mean_steps", pattern.mean_steps)
+    report("prbs15_reference_wander_steps", wander / tout_step)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+
+    # A filter beyond the specification's corner fails its own row, and the
+    # data requirement does not hold there, so only then the errors pass.
+    if errors and blocks["corner"] <= specification_max("filter_corner_high") * 1e6:
+        raise ValueError(f"{errors} symbol errors in the long pattern")
+
+
+if __name__ == "__main__":
+    run_bench(main)

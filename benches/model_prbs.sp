@@ -1,0 +1,16 @@
+Vilrect model, long PAM-4 pattern from the settled reference
+.include model_parameters.inc
+.include $ROOT/benches/model_chain.inc
+.include model_pattern.inc
+
+.ic v(ref)={ref_settled}
+.tran 1p {tstop} 0 10p
+
+.control
+save v(outp) v(outn) v(ref)
+run
+let vout = v(outp) - v(outn)
+wrdata prbs_output.txt vout
+wrdata prbs_reference.txt v(ref)
+.endc
+.end
