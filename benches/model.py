@@ -20,10 +20,11 @@ SYMBOLS = 4000
 SKIP = 8            # symbols while the poles settle from the first symbol's point
 SEED = 1
 
-# The fastest low-pass corner is the ff corners' rhigh (bcs) and MIM (bcs)
-# on the 10 MHz nominal, as the architecture gives it under Ports. This
-# bench measures it at ff_cold and ff_hot.
-FASTEST_CORNER = 14.8e6
+# The fastest low-pass corner, 16.24 MHz, is the one that this bench measured
+# at ff_hot on the extracted core (12.76 MHz at ff_cold). The architecture's
+# Ports section gives 14.8 MHz from the tolerances of rhigh and the MIM alone,
+# which leaves out the fall of rhigh with temperature.
+FASTEST_CORNER = 16.24e6
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -60,6 +61,15 @@ def detector_steps(ic0, eta, amplitudes):
     return np.diff(currents)
 
 
+def refine(misfit, low, high, points=101, rounds=4, logarithmic=False):
+    """The argument of the least misfit, by successively finer grids."""
+    for _ in range(rounds):
+        grid = np.geomspace(low, high, points) if logarithmic else np.linspace(low, high, points)
+        index = int(np.argmin([misfit(value) for value in grid]))
+        low, high = grid[max(index - 1, 0)], grid[min(index + 1, points - 1)]
+    return float(grid[index])
+
+
 def fit_eta(ic0, amplitudes, currents):
     """Eta whose steps best match the measured steps, by least squares."""
     measured = np.diff(currents)
@@ -67,13 +77,32 @@ def fit_eta(ic0, amplitudes, currents):
     def misfit(eta):
         return float(np.sum((detector_steps(ic0, eta, amplitudes) - measured) ** 2))
 
-    low, high = 0.2, 1.2
-    for _ in range(4):
-        grid = np.linspace(low, high, 101)
-        best = grid[np.argmin([misfit(eta) for eta in grid])]
-        width = (high - low) / 50
-        low, high = best - width, best + width
-    return float(best)
+    return refine(misfit, 0.2, 1.2)
+
+
+def fit_saturation(path, centre, span=0.05):
+    """Input scale of vsat tanh(v / vsat) that best fits the pair's DC curve within span of balance."""
+    data = np.loadtxt(path)
+    inputs, outputs = data[:, 0] - centre, data[:, 1]
+    outputs = outputs - np.interp(0.0, inputs, outputs)
+    chosen = np.abs(inputs) <= span
+    inputs, outputs = inputs[chosen], outputs[chosen]
+    near = np.abs(inputs) <= 0.0025
+    slope = np.polyfit(inputs[near], outputs[near], 1)[0]
+
+    def misfit(vsat):
+        return float(np.sum((outputs - slope * vsat * np.tanh(inputs / vsat)) ** 2))
+
+    return refine(misfit, 0.02, 100.0, logarithmic=True)
+
+
+def fit_compression(path, top):
+    """Extra current at which the TIA's slope would fall to zero, from its DC curve up to the top level."""
+    data = np.loadtxt(path)
+    extra, outputs = -data[:, 0], data[:, 1]
+    chosen = extra <= top
+    square, linear, _ = np.polyfit(extra[chosen], outputs[chosen], 2)
+    return -linear / (2 * square)
 
 
 def characterise(folder):
@@ -102,20 +131,24 @@ def characterise(folder):
         report(f"detector_step_{index}{index + 1}_ua", measured * 1e6)
         report(f"detector_fit_step_{index}{index + 1}_ua", fitted * 1e6)
     report("detector_eta", eta)
+    icompress = fit_compression(os.path.join(folder, "tia_dc.txt"), currents[-1] - 2 * ic0)
+    report("tia_compression_ma", icompress * 1e3)
 
     converter = figures(run_deck(folder, "model_converter", "benches/model_converter.sp"),
                         ("converter_gain", "converter_pole_ghz", "converter_vcm_v", "dac_lsb_mv", "dac_zero_mv",
                          "dac_done_lsb"))
     for name, value in converter.items():
         report(name, value)
+    vsat = fit_saturation(os.path.join(folder, "converter_dc.txt"), tia["tout_v"])
+    report("converter_vsat_mv", vsat * 1e3)
 
     return {
         "ic0": ic0, "eta": eta,
-        "zt": tia["tia_zt_ohm"], "tia_pole": tia["tia_pole_ghz"] * 1e9, "tout": tia["tout_v"],
+        "zt": tia["tia_zt_ohm"], "tia_pole": tia["tia_pole_ghz"] * 1e9, "icompress": icompress, "tout": tia["tout_v"],
         "r": lowpass["filter_r_kohm"] * 1e3, "c": lowpass["filter_c_pf"] * 1e-12,
         "corner": lowpass["filter_corner_mhz"] * 1e6,
         "gain": converter["converter_gain"], "converter_pole": converter["converter_pole_ghz"] * 1e9,
-        "vcm": converter["converter_vcm_v"],
+        "vcm": converter["converter_vcm_v"], "vsat": vsat,
         "lsb": converter["dac_lsb_mv"] * 1e-3, "zero": converter["dac_zero_mv"] * 1e-3,
     }
 
@@ -131,7 +164,7 @@ def model_folder(folder):
     return place
 
 
-def write_parameters(place, blocks, filter_r=None, filter_c=None, amplitudes=LEVELS):
+def write_parameters(place, blocks, filter_c=None, amplitudes=LEVELS):
     vdd = float(os.environ["SIGNOFF_VDD"])
     lines = [
         f".temp {float(os.environ['SIGNOFF_TEMP']):g}",
@@ -139,10 +172,10 @@ def write_parameters(place, blocks, filter_r=None, filter_c=None, amplitudes=LEV
         "".join(f".param a{index}={value:.8g} " for index, value in enumerate(amplitudes)),
         f".model detector_model detector ic0={blocks['ic0']:.8g} eta={blocks['eta']:.8g}",
         f".model tia_model tia zt={blocks['zt']:.8g} pole={blocks['tia_pole']:.8g} "
-        f"idetector={2 * blocks['ic0']:.8g} vout={blocks['tout']:.8g}",
-        f".model lowpass_model lowpass r={filter_r or blocks['r']:.8g} c={filter_c or blocks['c']:.8g}",
+        f"idetector={2 * blocks['ic0']:.8g} vout={blocks['tout']:.8g} icompress={blocks['icompress']:.8g}",
+        f".model lowpass_model lowpass r={blocks['r']:.8g} c={filter_c or blocks['c']:.8g}",
         f".model converter_model converter gain={blocks['gain']:.8g} pole={blocks['converter_pole']:.8g} "
-        f"vcm={blocks['vcm']:.8g}",
+        f"vcm={blocks['vcm']:.8g} vsat={blocks['vsat']:.8g}",
         f".model trim_dac_model trim_dac lsb={blocks['lsb']:.8g} zero={blocks['zero']:.8g} vdd={vdd:g}",
     ]
     with open(os.path.join(place, "model_parameters.inc"), "w") as file:
@@ -155,8 +188,8 @@ def run_model(place, name, source):
 
 
 def tout_levels(blocks, amplitudes=LEVELS):
-    currents = 2 * blocks["ic0"] * np.i0(blocks["eta"] * np.asarray(amplitudes) / thermal_voltage())
-    return blocks["tout"] + blocks["zt"] * (currents - 2 * blocks["ic0"])
+    extra = 2 * blocks["ic0"] * (np.i0(blocks["eta"] * np.asarray(amplitudes) / thermal_voltage()) - 1)
+    return blocks["tout"] + blocks["zt"] * (extra - extra**2 / (2 * blocks["icompress"]))
 
 
 def run_pattern(place, blocks, name, symbols, corner=None):
@@ -229,6 +262,7 @@ def main():
 
     # PLAIN PRBS15 AT THE FASTEST CORNER
     # It breaks the data requirement, so its errors are printed and gate nothing.
+    # The low-pass keeps this corner's R and takes the C of the fastest corner.
     symbols = prbs_symbols(SYMBOLS, SEED, 15)
     pattern = balance(symbols, PERIOD, FASTEST_CORNER)
     (time, output), wander, tout_step = run_pattern(place, blocks, "prbs15", symbols, corner=FASTEST_CORNER)
@@ -238,11 +272,13 @@ def main():
     report("prbs15_pattern_mean_steps", pattern.mean_steps)
     report("prbs15_reference_wander_steps", wander / tout_step)
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+    seconds = sum(usage.ru_utime + usage.ru_stime for usage in
+                  (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+    report("cpu_minutes", seconds / 60)
 
-    # A filter beyond the specification's corner fails its own row, and the
-    # data requirement does not hold there, so only then the errors pass.
+    # A filter faster than the specification's bound fails its own row, and
+    # the data requirement does not hold for it, so there the errors do not
+    # stop the bench.
     if errors and blocks["corner"] <= specification_max("filter_corner_high") * 1e6:
         raise ValueError(f"{errors} symbol errors in the long pattern")
 

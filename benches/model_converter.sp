@@ -51,7 +51,8 @@ echo "converter_gain = $&converter_gain"
 echo "converter_pole_ghz = $&converter_pole_ghz"
 
 * LARGE SIGNAL
-* The input sweeps over the range that the level staircase spans.
+* The input sweeps over the range that the level staircase spans, with the
+* reference held.
 let low = $input - 0.06
 let high_input = $input + 0.06
 dc vsig $&low $&high_input 1m

@@ -38,6 +38,11 @@ echo "ic0_ua = $&ic0_ua"
 echo "collector_v = $&collector_v"
 echo "tout_v = $&tout_v"
 
+* LARGE SIGNAL
+* The detector draws up to about 1.3 Ic0 more at the top level.
+dc iin 0 -1m -10u
+wrdata tia_dc.txt v(tout)
+
 * Z_T above the low-pass corner, where the low-pass loads the output as in a staircase
 ac dec 40 1e7 100e9
 let zt = db(v(tout))

@@ -10,13 +10,14 @@ module converter(sig, ref, trim, outp, outn);
   parameter real gain = 2.7 from (0:inf);       // differential out over single-ended in
   parameter real pole = 7e9 from (0:inf);       // Hz
   parameter real vcm = 0.8;                     // V, output common mode
+  parameter real vsat = 1e3 from (0:inf);       // V, input scale of the pair's compression
   parameter real rout = 1.0 from (0:inf);       // ohm
 
   real vdiff, tau;
 
   analog begin
     // the trim DAC adds its offset at the loads, behind the gain
-    vdiff = gain * V(sig, ref) + V(trim);
+    vdiff = gain * vsat * tanh(V(sig, ref) / vsat) + V(trim);
 
     // tau dv/dt + v = vcm +- vdiff/2
     tau = 1.0 / (`M_TWO_PI * pole);
