@@ -16,7 +16,7 @@ MODELS = ("detector", "tia", "lowpass", "converter", "trim_dac")
 LEVELS = np.array([0.010, 0.0245, 0.0332, 0.040])   # V, carrier amplitude at each base
 PERIOD = 200e-12
 EDGE = 20e-12
-SYMBOLS = 4000
+SYMBOLS = 4016     # 4,007 decoded after the lead-in
 SKIP = 8            # symbols while the poles settle from the first symbol's point
 SEED = 1
 

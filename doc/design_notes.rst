@@ -349,3 +349,79 @@ the converter loads went from 137 to 155 ohm, the whole-circuit
 a range near +-53 mV, where the design sets 1.5 mV and +-48 mV. The source
 resistors of both transconductors went from 3.78 to 4.25 um to follow, which
 gave 1.49 to 1.54 mV over the five corners in the same bench.
+
+Model steps at the slow cold corner
+-----------------------------------
+
+The first model had a linear TIA and converter, and eta fitted by least
+squares to the three detector steps of the block deck. Its smallest step
+agreed with the transistor staircase within 0.4 to 2.1% at four corners and
+missed by 15.0% at ``ss_cold`` (48.0 against 41.8 mV, ``model``, extracted
+core). At ``ss_cold`` the transistor steps were 49.3, 46.4 and 41.8 mV, so
+the chain compresses the top step, while the model's rose with level as
+``I0`` does. The small errors at the other corners were partly chance, since
+the model's smallest step was the bottom one and the transistors' the top.
+
+Three attempts followed, each rerun at all five corners on the same
+transistor staircases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - first model
+     - 0.38%
+     - 1.77%
+     - 14.97%
+     - 0.59%
+     - 2.13%
+   * - 1. converter compression
+     - 0.25%
+     - 1.72%
+     - 14.73%
+     - 0.96%
+     - 2.19%
+   * - 2. and TIA compression
+     - 1.47%
+     - 0.09%
+     - 4.16%
+     - 2.66%
+     - 2.97%
+   * - 3. TIA compression, linear converter, eta from the top step
+     - 4.46%
+     - 2.19%
+     - 2.10%
+     - 6.41%
+     - 4.79%
+
+- Attempt 1 gave the converter ``vsat tanh(v / vsat)``, fitted to its DC
+  curve with the reference held (vsat 238 to 330 mV). It moved little because
+  the pair is not what compresses. Inside the transistor staircase at
+  ``ss_cold`` the converter's gain was 3.100, 3.117 and 3.105 on the three
+  steps, and the TIA output steps were 15.9, 14.9 and 13.5 mV.
+- Attempt 2 added the TIA's compression. A DC sweep of the current drawn from
+  the collector node, detector and next stages attached, gives a slope that
+  falls nearly linearly with the extra current, 128 ohm near the no-carrier
+  point and 105 ohm at the top step at ``ss_cold``. The model takes
+  ``zt (i - i^2 / (2 icompress))``, with icompress fitted up to the top
+  level's current (1.87 mA at ``ss_cold``, 4.6 mA at tt, 8.9 mA at
+  ``ff_hot``).
+- What remains comes from the detector. Its steps in the block deck are flat
+  within 2% at every corner (126.6, 126.8 and 125.9 uA at ``ss_cold``), as a
+  pure square law gives them, since the levels step evenly in A squared.
+  ``I0`` adds a fourth-order term that one eta cannot remove, so the fitted
+  steps run from 6.4% low at the bottom to 5.5% high at the top. Attempt 3
+  fitted eta to the top step alone, the step that the TIA leaves smallest.
+  That met 3% at ``ss_cold`` and broke it at tt and the fast corners, where
+  the model's bottom step then fell below the transistors' smallest.
+
+We kept attempt 2. Its smallest step misses the plan's 3% at ``ss_cold``
+(4.16%) and meets the specification's 10% at every corner. A detector form
+closer to a square law over the four levels, or an eta chosen from the block
+decks for the smallest TIA output step, would be the next step. Neither has
+been tried.
