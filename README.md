@@ -67,8 +67,47 @@ bandwidth (3.9 GHz). Four budgets are missed, and they stand in `signoff/pending
 - The converter's output pole with its load is 6.75 GHz at ss_hot against the plan's 8 GHz.
 - The bandwidth misses the stretch row's 5 GHz.
 
-Rows of the specification that are not built yet (the model, the logic bench and the flow) are listed in
+Rows of the specification that are not built yet (the logic bench and the flow) are listed in
 `signoff/pending` too, which CI prints.
+
+## Model
+
+`model/` holds one Verilog-A module a block, compiled with OpenVAF by `make model` into `build/model/`. The
+detector takes the carrier amplitude at the bases as a voltage and gives 2 Ic0 I0(eta A/Vt), the TIA gives its
+transimpedance with its closed-loop pole and the compression of its DC curve, the low-pass is its R and C, the
+converter is its gain with its output pole and a tanh fitted to its DC curve, and the trim DAC adds
+(k - 32 + done/2) LSB. The model is continuous-time only.
+
+The `model` bench (`benches/model.py`) fits every parameter at the corner it runs, from small decks of each
+block on the same netlist (`benches/model_*.sp`). It runs the model on the level staircase of the `eye` bench,
+with the base levels that the transistor staircase measured, and compares the smallest step with that
+staircase. It then runs 4,016 symbols of PRBS7 on the model from the settled reference, decodes them in Python
+with thresholds set once from the settled levels, and fails on any symbol error. A plain PRBS15 of the same
+length at the fastest filter corner is printed beside it and gates nothing. The bench writes
+`staircase_model.txt` and `staircase_transistor.txt` (time and differential output) in its run folder.
+
+The figures below come from `signoff sim signoff/vilrect.toml model` runs of this revision at the five corners,
+with the detector and the TIA extracted and the other blocks on their schematics.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| low-pass corner (R, C) | 9.71 MHz (2.04 kohm, 8.03 pF) | 8.14 (2.21, 8.83) | 6.40 (2.82, 8.83) | 12.76 (1.73, 7.23) | 16.24 (1.36, 7.23) |
+| detector Ic0, eta | 468 uA, 0.787 | 412, 0.769 | 415, 0.729 | 534, 0.795 | 547, 0.830 |
+| TIA Z_T, pole, compression current | 131.3 ohm, 6.57 GHz, 4.55 mA | 126.2, 5.28, 2.56 | 127.5, 5.45, 1.87 | 129.0, 7.91, 7.53 | 124.7, 7.46, 8.90 |
+| converter gain, pole, vsat | 3.03, 8.35 GHz, 285 mV | 3.12, 7.82, 283 | 3.09, 7.37, 238 | 2.88, 8.97, 266 | 3.11, 9.50, 330 |
+| DAC LSB, what done adds | 1.502 mV, 0.500 LSB | 1.491, 0.503 | 1.506, 0.501 | 1.545, 0.499 | 1.537, 0.504 |
+| smallest staircase step, transistors | 44.80 mV | 25.43 | 41.77 | 70.11 | 40.49 |
+| smallest staircase step, model | 44.14 mV | 25.40 | 43.51 | 68.25 | 39.28 |
+| model error (at most 10%, plan 3%) | 1.47% | 0.09% | 4.16% | 2.66% | 2.97% |
+| PRBS7, symbol errors in 4,007 decoded | 0 | 0 | 0 | 0 | 0 |
+| PRBS7, reference wander | 0.101 step | 0.086 | 0.069 | 0.129 | 0.162 |
+| plain PRBS15 at 16.24 MHz, errors and wander | 29, 0.59 step | 28, 0.60 | 30, 0.60 | 30, 0.59 | 28, 0.59 |
+| CPU minutes | 3.57 | 3.53 | 3.54 | 3.45 | 3.63 |
+
+The model's smallest step misses the plan's 3% at ss_cold and meets the specification's 10% at every corner.
+The detector's steps in its block deck are flat within 2%, where I0 with one eta rises from the bottom step to
+the top, so the fitted steps run from 6.4% low to 5.5% high. The design notes give the three attempts at a
+better fit. The bench takes 3.4 to 3.6 CPU minutes a corner, most of it in the transistor staircase.
 
 ## Layout
 
@@ -129,10 +168,14 @@ data must keep that mean where it is. We require of the user's data:
   110 ns at the slow filter corner.
 
 These figures are calculated from the nominal low-pass (2 kohm of rhigh and 8 pF of MIM, 10 MHz) and the kit's
-tolerances of rhigh (25%) and the MIM (10%). No simulation has measured the filter corner at the corners yet.
+tolerances of rhigh (25%) and the MIM (10%). The `model` bench measured the corner at 6.40 MHz (ss_cold) to
+16.24 MHz (ff_hot), since rhigh also falls with temperature. At 16.24 MHz (a time constant of 9.8 ns) a run of
+8 top-level symbols moves the reference by 0.23 of a step, and at 6.40 MHz five time constants take 124 ns,
+so the figures above need revising against the measured corners.
 
-No row judges a long PRBS yet. The behavioural model that will run it is not built, and the row is on the
-pending list.
+The `model` bench checks its long pattern against the requirement with `pam4.requirement`, at the measured
+fastest corner: PRBS7 keeps the filtered mean within 0.17 step and runs of at most 4 symbols, and plain PRBS15
+from seed 1 reaches 0.61 step.
 
 ## Running
 
@@ -145,7 +188,7 @@ The tests of the measurement package:
     make test
 
 Both install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which builds the netlists,
-the layouts, the stimulus and the search models, runs the tests, runs `signoff run` on every configuration in
+the layouts, the stimulus, the search models and the Verilog-A model, runs the tests, runs `signoff run` on every configuration in
 `signoff/` and prints `signoff/pending`.
 
 ## Sign-off
@@ -154,10 +197,12 @@ the layouts, the stimulus and the search models, runs the tests, runs `signoff r
 repository. Only a verdict of SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending` the
 verdict is at best SIGNOFF OPEN.
 
-Two faults are planted as patches that the sign-off applies to a copy: the comparator's preamplifier gates
+Three faults are planted as patches that the sign-off applies to a copy: the comparator's preamplifier gates
 wired ahead of its isolation resistors (`tests/faults/comparator_gates_before_isolation.patch`, caught by the
-bandwidth row) and a detector unit whose base lands on the wrong net (`tests/faults/detector_base_swap.patch`,
-caught by LVS).
+bandwidth row), a detector unit whose base lands on the wrong net (`tests/faults/detector_base_swap.patch`,
+caught by LVS), and the low-pass capacitor drawn a tenth of its size (`tests/faults/lowpass_cap_tenth.patch`,
+caught by the `filter_corner_high` row, with a corner of 96.3 MHz at tt in a `signoff sim` run of a patched
+copy).
 
 ## Tools
 
@@ -203,6 +248,7 @@ clean-clone `.ci/run`, each on one thread, with up to eight runs sharing the eig
 | `startup` | 1.6 to 2.4 min | 10 | 19 min |
 | `ac`, `stability` | under 10 s | 6 | under 1 min |
 | `detector`, `tia` configurations | DRC, LVS, extraction, one row and the planted fault | 2 | under 1 min |
+| `model` | 3.4 to 3.7 CPU min, from `signoff sim` runs, not yet timed in CI | 10, with its planted fault | about 36 min |
 
 The whole `.ci/run` took 39 minutes 14 s (233 CPU minutes), within the plan's 40 minutes and over the 30 minutes
 that we aim for. `signoff run` starts the runs in the order of the rows, so the five `function` runs started
