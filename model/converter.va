@@ -1,4 +1,4 @@
-// Differential pair: gain from the TIA output against the reference, with its output pole.
+// Differential pair: gain from the TIA output against the reference, with its output pole and compression.
 `include "constants.vams"
 `include "disciplines.vams"
 

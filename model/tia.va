@@ -1,4 +1,4 @@
-// Shunt-feedback TIA: transimpedance with its closed-loop pole.
+// Shunt-feedback TIA: transimpedance with its closed-loop pole and its compression.
 `include "constants.vams"
 `include "disciplines.vams"
 
