@@ -39,7 +39,7 @@ echo "collector_v = $&collector_v"
 echo "tout_v = $&tout_v"
 
 * LARGE SIGNAL
-* The detector draws up to about 1.3 Ic0 more at the top level.
+* The detector draws up to 0.61 mA more at the top level (ff_cold).
 dc iin 0 -1m -10u
 wrdata tia_dc.txt v(tout)
 
