@@ -4,8 +4,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/stimulus/eye.inc build/stimulus/function.inc build/stimulus/settling.inc
 PYTHON ?= python3
 
-.PHONY: all netlists stimulus layout pictures test signoff eye clean records logic-tools datasheet plots
-all: netlists cosim stimulus layout logic-tools
+.PHONY: all netlists stimulus layout model pictures test signoff eye clean records logic-tools datasheet plots
+all: netlists cosim stimulus layout model logic-tools
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -62,6 +62,15 @@ build/stimulus/settling.inc: pam4/prbs.py Makefile $(PACKAGES)
 	$(PYTHON) -m pam4.prbs --symbols 750 --seed 1 --period 200p --edge 20p --out $@
 
 include rtl/cosim.mk
+
+# MODEL
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
 
 # LOGIC
 # The logic and flow benches build their own work in the run folder, so only
@@ -146,4 +155,4 @@ plots: $(PACKAGES) build/stimulus/eye.inc
 	env PYTHONPATH=. $(PYTHON) doc/plots.py $(DATASHEET_RUNS)
 
 clean:
-	rm -rf build/xschem build/stimulus build/cosim build/signoff build/layout $(PACKAGES)
+	rm -rf build/xschem build/stimulus build/cosim build/signoff build/layout build/model $(PACKAGES)
