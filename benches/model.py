@@ -1,13 +1,13 @@
 import math
 import os
 import resource
-import tomllib
 
 import numpy as np
 
 from decks import prepare, printed, run_bench, run_deck, run_text
 from eye import settle_start
 
+from pam4.detector import fit_eta, square_law
 from pam4.eye import measure_eye, read_waveform
 from pam4.prbs import prbs_symbols, pwl_points
 from pam4.requirement import balance
@@ -26,18 +26,9 @@ SEED = 1
 # which leaves out the fall of rhigh with temperature.
 FASTEST_CORNER = 16.24e6
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 
-
-def thermal_voltage():
-    return BOLTZMANN * (float(os.environ["SIGNOFF_TEMP"]) + 273.15) / CHARGE
-
-
-def specification_max(row):
-    with open("signoff/vilrect.limits.toml", "rb") as file:
-        rows = tomllib.load(file)["spec"]
-    return next(entry["max"] for entry in rows if entry["name"] == row)
+def temperature():
+    return float(os.environ["SIGNOFF_TEMP"])
 
 
 def report(name, value):
@@ -56,11 +47,6 @@ def write_operating_point(folder, values):
             file.write(f".param {name}={value:.8g}\n")
 
 
-def detector_steps(ic0, eta, amplitudes):
-    currents = 2 * ic0 * np.i0(eta * np.asarray(amplitudes) / thermal_voltage())
-    return np.diff(currents)
-
-
 def refine(misfit, low, high, points=101, rounds=4, logarithmic=False):
     """The argument of the least misfit, by successively finer grids."""
     for _ in range(rounds):
@@ -68,16 +54,6 @@ def refine(misfit, low, high, points=101, rounds=4, logarithmic=False):
         index = int(np.argmin([misfit(value) for value in grid]))
         low, high = grid[max(index - 1, 0)], grid[min(index + 1, points - 1)]
     return float(grid[index])
-
-
-def fit_eta(ic0, amplitudes, currents):
-    """Eta whose steps best match the measured steps, by least squares."""
-    measured = np.diff(currents)
-
-    def misfit(eta):
-        return float(np.sum((detector_steps(ic0, eta, amplitudes) - measured) ** 2))
-
-    return refine(misfit, 0.2, 1.2)
 
 
 def fit_saturation(path, centre, span=0.05):
@@ -123,11 +99,11 @@ def characterise(folder):
     ic0 = detector["ic0_ua"] * 1e-6
     amplitudes = np.array([detector[f"amplitude_{index}_mv"] for index in range(4)]) * 1e-3
     currents = np.array([detector[f"current_{index}_ua"] for index in range(4)]) * 1e-6
-    eta = fit_eta(ic0, amplitudes, currents)
+    eta = fit_eta(amplitudes, currents, ic0, temperature())
     report("detector_ic0_ua", ic0 * 1e6)
     for index in range(4):
         report(f"detector_amplitude_{index}_mv", amplitudes[index] * 1e3)
-    for index, (measured, fitted) in enumerate(zip(np.diff(currents), detector_steps(ic0, eta, amplitudes))):
+    for index, (measured, fitted) in enumerate(zip(np.diff(currents), np.diff(square_law(amplitudes, ic0, eta, temperature())))):
         report(f"detector_step_{index}{index + 1}_ua", measured * 1e6)
         report(f"detector_fit_step_{index}{index + 1}_ua", fitted * 1e6)
     report("detector_eta", eta)
@@ -188,7 +164,7 @@ def run_model(place, name, source):
 
 
 def tout_levels(blocks, amplitudes=LEVELS):
-    extra = 2 * blocks["ic0"] * (np.i0(blocks["eta"] * np.asarray(amplitudes) / thermal_voltage()) - 1)
+    extra = square_law(amplitudes, blocks["ic0"], blocks["eta"], temperature()) - 2 * blocks["ic0"]
     return blocks["tout"] + blocks["zt"] * (extra - extra**2 / (2 * blocks["icompress"]))
 
 
@@ -276,10 +252,7 @@ def main():
                   (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
     report("cpu_minutes", seconds / 60)
 
-    # A filter faster than the specification's bound fails its own row, and
-    # the data requirement does not hold for it, so there the errors do not
-    # stop the bench.
-    if errors and blocks["corner"] <= specification_max("filter_corner_high") * 1e6:
+    if errors:
         raise ValueError(f"{errors} symbol errors in the long pattern")
 
 

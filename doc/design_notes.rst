@@ -443,3 +443,17 @@ We kept attempt 2. Its smallest step misses the plan's 3% at ``ss_cold``
 closer to a square law over the four levels, or an eta chosen from the block
 decks for the smallest TIA output step, would be the next step. Neither has
 been tried.
+
+Eye decks at a relative tolerance of 1e-3
+-----------------------------------------
+
+The ``eye`` runs held five cores for 11.5 minutes at the start of CI, so the
+``function`` runs, which set the end, could not start before them. Both eye
+decks ran the trapezoidal rule at a relative tolerance of 1e-4 with steps of
+at most 0.4 ps. At 1e-3 the smallest step moved from 43.09 to 42.96 mV at
+tt, from 24.37 to 24.32 mV at ``ss_hot`` and from 37.55 to 37.46 mV at
+``ff_hot`` (``signoff sim`` of ``eye``, extracted core, against the CI run of
+the revision before), and the SNR by 0.03 dB at most. A run took about 7.5
+minutes in place of 10.5 on a quiet machine. The step is what the eye's
+0.4 ps limit holds, so we kept that and took the looser tolerance. The
+``model`` bench's transistor staircase is the same deck and gained the same.

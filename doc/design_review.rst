@@ -147,7 +147,8 @@ Second reading
      - The README states the data balance, run length and settling time the
        IP needs. The model command will decode the long PRBS with fixed
        thresholds at every corner and fail on any symbol error.
-     - Not built yet: the model is on the pending list with this check.
+     - The ``model`` bench at every corner in CI decodes 4,007 symbols of
+       PRBS7 with fixed thresholds. See DR21.
 
 Review of the first cut
 -----------------------
@@ -245,4 +246,23 @@ from the schematic or the extracted core.
        switched termination of its second ladder, a new input of the IP.
      - ``trim`` residuals at ``ss_cold`` in CI: 40 of 40 within 4 mV, from
        -2.30 to +2.61 mV (extracted core). The second draw is in the README.
-       The ``logic`` sweep is later work.
+       The ``logic`` bench sweeps the offset over +-50 mV in 0.1 mV steps at
+       three LSBs and three comparator offsets, and finds every residual
+       within half an LSB of the comparator's threshold.
+   * - DR21
+     - In 4,000 Gray-mapped symbols of plain PRBS15, 8% of the 64-symbol
+       windows have a mean beyond 0.25 step, and the mean filtered at the
+       fastest corner reaches 0.30 step. With fixed thresholds a long run can
+       fail on wander alone.
+     - the model's long run and the data requirement
+     - The data requirement is now the filtered mean at the fastest low-pass
+       corner within 0.2 step of the centre and no run longer than 8 symbols,
+       checked by ``pam4.requirement`` with its tests. The ``model`` bench
+       measures the corner at every corner (6.40 to 16.24 MHz, the fastest at
+       ``ff_hot``), runs 4,016 symbols of PRBS7, which stays within 0.17 step
+       at 16.24 MHz with runs of at most 4 symbols, and reports plain PRBS15
+       at 16.24 MHz beside it. Plain PRBS15 from seed 1 reaches 0.61 step,
+       more than the 0.30 of the failing case, which another seed may give.
+     - ``model`` at every corner in CI: no symbol error in the 4,007 decoded
+       PRBS7 symbols. The plain PRBS15 run gives 28 to 30 errors at every
+       corner and gates nothing. ``make test`` runs the requirement's tests.

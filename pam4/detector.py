@@ -29,9 +29,10 @@ def square_law(amplitudes, ic0, eta, temperature):
 
 
 def fit_eta(amplitudes, currents, ic0, temperature):
-    """The eta for which the square law spans the measured currents from the lowest level to the highest.
+    """The eta whose steps between levels best match the measured steps, by least squares.
 
-    The span rises with eta, so a bisection finds it. Amplitudes and currents must both rise.
+    The steps rise with eta, so the misfit has one minimum, which a golden-section
+    search finds. Amplitudes and currents must both rise.
     """
     amplitudes = np.asarray(amplitudes, dtype=float)
     currents = np.asarray(currents, dtype=float)
@@ -43,19 +44,21 @@ def fit_eta(amplitudes, currents, ic0, temperature):
         raise ValueError("currents must rise with the amplitude")
     if ic0 <= 0:
         raise ValueError("Ic0 must be positive")
+    measured = np.diff(currents)
 
-    def span(eta):
-        law = square_law(amplitudes[[0, -1]], ic0, eta, temperature)
-        return law[1] - law[0]
+    def misfit(eta):
+        return float(np.sum((np.diff(square_law(amplitudes, ic0, eta, temperature)) - measured) ** 2))
 
-    target = currents[-1] - currents[0]
     low, high = 0.0, 2.0
-    if target >= span(high):
-        raise ValueError(f"the measured span needs eta above {high}")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if span(middle) < target:
-            low = middle
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(120):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if misfit(left) < misfit(right):
+            high = right
         else:
-            high = middle
-    return (low + high) / 2
+            low = left
+    eta = (low + high) / 2
+    if eta > 2.0 - 1e-6:
+        raise ValueError("the measured steps need eta above 2")
+    return eta

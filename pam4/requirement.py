@@ -85,7 +85,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--count", type=int, default=4000)
     parser.add_argument("--period", type=parse_value, default=200e-12)
-    parser.add_argument("--corner", type=parse_value, default=14.8e6, help="low-pass corner in Hz")
+    parser.add_argument("--corner", type=parse_value, default=16.24e6, help="low-pass corner in Hz, the fastest measured")
     args = parser.parse_args(argv)
     try:
         symbols = read_symbols(args.symbols) if args.symbols else prbs_symbols(args.count, args.seed, args.order)
