@@ -439,7 +439,10 @@ transistor staircases.
   the model's bottom step then fell below the transistors' smallest.
 
 We kept attempt 2. Its smallest step misses the plan's 3% at ``ss_cold``
-(4.16%) and meets the specification's 10% at every corner. A detector form
+(4.16%) and meets the specification's 10% at every corner. With the eye decks
+at a relative tolerance of 1e-3 (below) the transistor staircase at
+``ss_cold`` gives 41.73 mV in place of 41.77, and the same model misses by
+4.26% there. A detector form
 closer to a square law over the four levels, or an eta chosen from the block
 decks for the smallest TIA output step, would be the next step. Neither has
 been tried.

@@ -50,6 +50,12 @@ corners of the specification ran (tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.
 | offset before the search | reported (sigma 10 mV) | sigma 8.22 mV, from -18.1 to +15.1 mV | sigma 9.48 mV, from -15.3 to +20.2 mV | same run |
 | supply power while receiving data | at most 13 mW (11.4) | 12.61 mW | 12.61 mW | `function` at tt |
 | symbol errors in the decoded window, whole circuit | none, at tt and at every corner | 0 at tt (run at tt only) | 0 at every corner | `function` |
+| low-pass corner, from its block simulation | 5 to 20 MHz | SCHLP | 6.40 MHz at ss_cold, 16.24 at ff_hot | `model` |
+| model against transistors, smallest staircase step | at most 10% (3%) | SCHMODEL | 4.26% at ss_cold, 1.22 at tt | `model` |
+| long PRBS on the model, 4,007 symbols decoded | no symbol error, at every corner | SCHPRBS | 0 at every corner | `model` |
+| logic bench and reset test | no failure | no corners | 0 failures in 10,450 searches and 440 resets | `logic` |
+| slack of the routed search, slow and fast with a 5% derate | at least 0 ns | no corners | 0.116 ns, hold at the fast corner | `flow` |
+| router violations of the search | none | no corners | 0 | `flow` |
 
 In the extracted `function` runs the search ended 2.895 us after the supply started, on code 31 (32 at ss_hot),
 with -0.80 to +0.74 mV left at the output once `done` had added its half LSB. The eye in the decoded window had
@@ -57,17 +63,18 @@ a smallest step of 39.84 mV at tt and 22.80 mV at ss_hot. At ff_hot the whole ci
 level of the `eye` staircase lay within 0.05% of its target at every corner, and Ic0 was 412 to 547 uA.
 
 The extracted core meets every binding row and the plan's extracted budgets for the step (24 mV) and the
-bandwidth (3.9 GHz). Four budgets are missed, and they stand in `signoff/pending` with their figures:
+bandwidth (3.9 GHz). Five budgets are missed, and they stand in `signoff/pending` with their figures:
 
 - The smallest step at ss_hot misses the plan's 26 mV on the schematic. Five attempts at the gain and bandwidth
   trade are in the design notes. At 1.08 V the collector floor, the RF drop of 2 Ic0 and the converter's tail
   floor fix the TIA's operating point, so transimpedance and bandwidth trade at a nearly fixed product.
 - The power at tt is 12.61 mW against the plan's 11.4 mW. The converter draws 4.3 mA against 3.0 mA, and the
   DAC 0.64 mA against 0.6 mA.
-- The converter's output pole with its load is 6.75 GHz at ss_hot against the plan's 8 GHz.
+- The converter's output pole with its whole load is 7.37 GHz at ss_cold and 7.82 GHz at ss_hot against the
+  plan's 8 GHz (the `model` bench's converter deck).
+- The model's smallest staircase step lies 4.26% from the transistors' at ss_cold, against the plan's 3%. Three
+  attempts at the fit are in the design notes.
 - The bandwidth misses the stretch row's 5 GHz.
-
-Every row of the specification now has its bench.
 
 ## Model
 
@@ -85,8 +92,8 @@ with thresholds set once from the settled levels, and fails on any symbol error.
 length at the fastest filter corner is printed beside it and gates nothing. The bench writes
 `staircase_model.txt` and `staircase_transistor.txt` (time and differential output) in its run folder.
 
-The figures below come from `signoff sim signoff/vilrect.toml model` runs of this revision at the five corners,
-with the detector and the TIA extracted and the other blocks on their schematics.
+The figures below come from the `model` run of `make datasheet` on this revision, at the five corners, with
+the detector and the TIA extracted and the other blocks on their schematics.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -95,18 +102,18 @@ with the detector and the TIA extracted and the other blocks on their schematics
 | TIA Z_T, pole, compression current | 131.3 ohm, 6.57 GHz, 4.55 mA | 126.2, 5.28, 2.56 | 127.5, 5.45, 1.87 | 129.0, 7.91, 7.53 | 124.7, 7.46, 8.90 |
 | converter gain, pole, vsat | 3.03, 8.35 GHz, 285 mV | 3.12, 7.82, 283 | 3.09, 7.37, 238 | 2.88, 8.97, 266 | 3.11, 9.50, 330 |
 | DAC LSB, what done adds | 1.502 mV, 0.500 LSB | 1.491, 0.503 | 1.506, 0.501 | 1.545, 0.499 | 1.537, 0.504 |
-| smallest staircase step, transistors | 44.80 mV | 25.43 | 41.77 | 70.11 | 40.49 |
-| smallest staircase step, model | 44.14 mV | 25.40 | 43.51 | 68.25 | 39.28 |
-| model error (at most 10%, plan 3%) | 1.47% | 0.09% | 4.16% | 2.66% | 2.97% |
+| smallest staircase step, transistors | 44.68 mV | 25.38 | 41.73 | 69.98 | 40.39 |
+| smallest staircase step, model | 44.14 mV | 25.40 | 43.51 | 68.24 | 39.32 |
+| model error (at most 10%, plan 3%) | 1.22% | 0.08% | 4.26% | 2.48% | 2.64% |
 | PRBS7, symbol errors in 4,007 decoded | 0 | 0 | 0 | 0 | 0 |
 | PRBS7, reference wander | 0.101 step | 0.086 | 0.069 | 0.129 | 0.162 |
 | plain PRBS15 at 16.24 MHz, errors and wander | 29, 0.59 step | 28, 0.60 | 30, 0.60 | 30, 0.59 | 28, 0.59 |
-| CPU minutes | 3.57 | 3.53 | 3.54 | 3.45 | 3.63 |
+| CPU minutes | 2.99 | 2.88 | 3.18 | 3.09 | 3.04 |
 
 The model's smallest step misses the plan's 3% at ss_cold and meets the specification's 10% at every corner.
 The detector's steps in its block deck are flat within 2%, where I0 with one eta rises from the bottom step to
 the top, so the fitted steps run from 6.4% low to 5.5% high. The design notes give the three attempts at a
-better fit. The bench takes 3.4 to 3.6 CPU minutes a corner, most of it in the transistor staircase.
+better fit. The bench takes 2.9 to 3.2 CPU minutes a corner, most of it in the transistor staircase.
 
 ## Layout
 
@@ -205,25 +212,21 @@ sets each bit from the MSB, waits 2 cycles, strobes the comparator and keeps the
 
 ### Data requirements
 
-The reference is the mean of the TIA output, taken by a low-pass with its corner between 5 and 20 MHz, so the
-data must keep that mean where it is. We require of the user's data:
+The reference is the mean of the TIA output, taken by the low-pass, so the data must keep that mean where it
+is. The `model` bench measured the low-pass corner at 6.40 MHz (ss_cold) to 16.24 MHz (ff_hot), from the
+block simulation at each corner on the extracted core. We require of the user's data, as the design review
+states it in DR21:
 
-- DC balance: over any 64 consecutive symbols the mean level stays within 0.25 steps of the centre of the four
-  levels, as PRBS-mapped PAM-4 does.
-- Run length: no symbol repeats more than 8 times. At the fastest filter corner (14.8 MHz, a time constant of
-  10.7 ns) a run of 8 top-level symbols moves the reference by 0.2 of a step.
-- Settling: data is valid 5 low-pass time constants after the carrier starts, 80 ns at the typical corner and
-  110 ns at the slow filter corner.
+- Balance. The level mean, filtered by a one-pole low-pass at the fastest corner (16.24 MHz, a time constant
+  of 9.8 ns or 49 symbols), stays within 0.2 step of the centre of the four levels.
+- Run length. No symbol repeats more than 8 times.
+- Settling. Data is valid 5 low-pass time constants after the carrier starts, 82 ns at tt and 124 ns at the
+  slowest corner.
 
-These figures are calculated from the nominal low-pass (2 kohm of rhigh and 8 pF of MIM, 10 MHz) and the kit's
-tolerances of rhigh (25%) and the MIM (10%). The `model` bench measured the corner at 6.40 MHz (ss_cold) to
-16.24 MHz (ff_hot), since rhigh also falls with temperature. At 16.24 MHz (a time constant of 9.8 ns) a run of
-8 top-level symbols moves the reference by 0.23 of a step, and at 6.40 MHz five time constants take 124 ns,
-so the figures above need revising against the measured corners.
-
-The `model` bench checks its long pattern against the requirement with `pam4.requirement`, at the measured
-fastest corner: PRBS7 keeps the filtered mean within 0.17 step and runs of at most 4 symbols, and plain PRBS15
-from seed 1 reaches 0.61 step.
+`pam4.requirement` checks a pattern against the first two (`python3 -m pam4.requirement FILE`). Gray-mapped
+PRBS7 meets them, with the filtered mean within 0.17 step and runs of at most 4 symbols. Plain PRBS15 does
+not (0.61 step from seed 1) and needs a DC-balancing line code. On the model with fixed thresholds, 4,007
+symbols of PRBS7 decode with no error at every corner, and plain PRBS15 at 16.24 MHz gives 28 to 30 errors.
 
 ## Running
 
@@ -235,8 +238,8 @@ The tests of the measurement package:
 
     make test
 
-The runs behind the datasheet's plots (`eye` and `ac` at tt and ss_hot, `trim` over 40 seeds at ss_cold, all on
-the extracted core, about 50 CPU minutes), then the plots:
+The runs behind the datasheet's plots (`eye` and `ac` at tt and ss_hot, `trim` over 40 seeds at ss_cold and
+`model` at every corner, all on the extracted core, about 60 CPU minutes), then the plots:
 
     make datasheet
 

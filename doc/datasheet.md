@@ -47,17 +47,18 @@ comparator and bias are simulated from their schematics in every view.
 | load | 50 fF on each output |
 | search clock | 100 MHz |
 
-The reference is the mean of the TIA output, so the data must keep its mean where it is. We require of the
-user's data:
+The reference is the mean of the TIA output, so the data must keep its mean where it is. The low-pass corner
+lies between 6.40 MHz (ss_cold) and 16.24 MHz (ff_hot) in the `model` bench's block simulations. We require of
+the user's data:
 
-- DC balance. Over any 64 consecutive symbols the mean level stays within 0.25 steps of the centre of the four
-  levels, as PRBS-mapped PAM-4 does.
+- Balance. The level mean, filtered by a one-pole low-pass at 16.24 MHz (a time constant of 49 symbols), stays
+  within 0.2 step of the centre of the four levels.
 - Run length. No symbol repeats more than 8 times.
-- Settling. Data is valid 5 low-pass time constants after the carrier starts, 80 ns at the typical corner and
-  110 ns at the slow filter corner.
+- Settling. Data is valid 5 low-pass time constants after the carrier starts, 82 ns at tt and 124 ns at
+  ss_cold.
 
-These limits are calculated from the nominal low-pass (10 MHz) and the kit's tolerances of rhigh and the MIM.
-No run has measured the filter corner yet.
+Gray-mapped PRBS7 meets these (0.17 step, runs of at most 4 symbols). Plain PRBS15 does not (0.61 step from
+seed 1) and needs a DC-balancing line code. `python3 -m pam4.requirement` checks a pattern.
 
 ## Normal operation
 
@@ -136,20 +137,30 @@ The extracted core meets every binding row. The stretch bandwidth is missed in b
 ### Model
 
 The Verilog-A model of the detector, TIA, low-pass, converter and DAC takes its parameters from block
-simulations at the same corner and runs the long PRBS eyes. Its rows are these:
+simulations at the same corner, on the extracted core, and runs the long PRBS. Its figures come from the
+`model` run of the datasheet runs.
 
-| row | limit | bench |
-|---|---|---|
-| smallest step, model against transistors | within 10% | `model`, staircase of the same corner |
-| low-pass corner, lower limit | at least 5 MHz | `model`, block simulation of the low-pass |
-| low-pass corner, upper limit | at most 20 MHz | `model`, block simulation of the low-pass |
-| long PRBS of at least 4,000 symbols, fixed thresholds | no symbol error | `model` |
+| row | limit | worst figure | bench | run |
+|---|---|---|---|---|
+| smallest staircase step, model against transistors | within 10% | 4.26% at ss_cold (1.22% at tt) | `model` | datasheet runs |
+| low-pass corner, lower limit | at least 5 MHz | 6.40 MHz at ss_cold | `model`, block simulation of the low-pass | datasheet runs |
+| low-pass corner, upper limit | at most 20 MHz | 16.24 MHz at ff_hot | `model`, block simulation of the low-pass | datasheet runs |
+| long PRBS, 4,007 PRBS7 symbols decoded with fixed thresholds | no symbol error | 0 at every corner | `model` | datasheet runs |
 
-The model and its bench are not built on this revision, so no model run has been made and this table has no
-figures.
+The plan aims at 3% for the model, which ss_cold misses. The detector's steps in its block simulation are
+flat within 2%, while 2 Ic0 I0(ηA/Vt) with one η rises from the bottom step to the top. Plain PRBS15 at the
+fastest low-pass corner gives 28 to 30 errors in 4,007 symbols at every corner, and gates nothing, since it
+breaks the data requirement.
 
-The logic rows (the self-checking bench, the reset test, and the slack and routing of the search logic) have no
-runs on this revision either.
+### Logic
+
+The search logic has no analog corner. Its bench and flow ran once each, outside the corners.
+
+| row | limit | figure | bench | run |
+|---|---|---|---|---|
+| self-checking bench and reset test in Icarus | no failure | 0 failures in 10,450 searches and 440 resets | `logic` | CI run |
+| slack of the routed search, slow and fast corners, 5% derate | at least 0 ns | 0.116 ns, hold at the fast corner (setup 4.46 ns at the slow corner) | `flow` | CI run |
+| router violations | none | 0 | `flow` | CI run |
 
 ## Why an npn13G2 pair squares the carrier
 
