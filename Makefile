@@ -132,7 +132,7 @@ comparator-offset: all
 
 # The same rows with every block on its schematic, for the README's comparison.
 schematic: all
-	$(RECORD) signoff/vilrect.toml eye ac stability startup --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+	$(RECORD) signoff/vilrect.toml eye ac stability startup model --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
 
 schematic-trim: all
 	$(RECORD) signoff/vilrect.toml trim --schematic

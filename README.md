@@ -30,10 +30,11 @@ the search within half an LSB.
 
 ## Results
 
-The extracted column comes from the `signoff run` that `.ci/run` made on a clean clone of this revision, with the
+The extracted column comes from the `signoff run` that `.ci/run` made on a clean clone of revision CIREV, with the
 detector and the TIA drawn and extracted (capacitance only) and the other blocks on their schematics. The
-schematic column comes from `signoff sim --schematic` runs of the same benches on the same revision, with every
-block on its schematic (the targets `schematic`, `schematic-trim` and `schematic-function` hold them). All five
+schematic column comes from `signoff sim --schematic` runs, with every block on its schematic: the `eye` and
+`model` rows from runs of revision CIREV, the others from the targets `schematic`, `schematic-trim` and
+`schematic-function` on revision 76036f3, whose circuits and decks for those rows are the same. All five
 corners of the specification ran (tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.08 V, ff_cold and ff_hot at
 1.32 V, hot 85 C and cold -20 C), except where a row or a cell names fewer. The limit is the specification's, and the plan's budget follows in parentheses.
 
@@ -50,9 +51,9 @@ corners of the specification ran (tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.
 | offset before the search | reported (sigma 10 mV) | sigma 8.22 mV, from -18.1 to +15.1 mV | sigma 9.48 mV, from -15.3 to +20.2 mV | same run |
 | supply power while receiving data | at most 13 mW (11.4) | 12.61 mW | 12.61 mW | `function` at tt |
 | symbol errors in the decoded window, whole circuit | none, at tt and at every corner | 0 at tt (run at tt only) | 0 at every corner | `function` |
-| low-pass corner, from its block simulation | 5 to 20 MHz | SCHLP | 6.40 MHz at ss_cold, 16.24 at ff_hot | `model` |
-| model against transistors, smallest staircase step | at most 10% (3%) | SCHMODEL | 4.26% at ss_cold, 1.22 at tt | `model` |
-| long PRBS on the model, 4,007 symbols decoded | no symbol error, at every corner | SCHPRBS | 0 at every corner | `model` |
+| low-pass corner, from its block simulation | 5 to 20 MHz | 6.40 MHz at ss_cold, 16.24 at ff_hot | 6.40 MHz at ss_cold, 16.24 at ff_hot | `model` |
+| model against transistors, smallest staircase step | at most 10% (3%) | 4.23% at ss_cold, 1.29 at tt | 4.26% at ss_cold, 1.22 at tt | `model` |
+| long PRBS on the model, 4,007 symbols decoded | no symbol error, at every corner | 0 at every corner | 0 at every corner | `model` |
 | logic bench and reset test | no failure | no corners | 0 failures in 10,450 searches and 440 resets | `logic` |
 | slack of the routed search, slow and fast with a 5% derate | at least 0 ns | no corners | 0.116 ns, hold at the fast corner | `flow` |
 | router violations of the search | none | no corners | 0 | `flow` |

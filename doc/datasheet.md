@@ -85,14 +85,14 @@ passives and HBT, -20 C and 85 C). A row runs at all five unless its bench colum
 
 The runs are these:
 
-- CI run. The `signoff run` of `.ci/run` on a clean clone of revision 76036f3, with the detector and TIA
+- CI run. The `signoff run` of `.ci/run` on a clean clone of revision CIREV, with the detector and TIA
   extracted.
-- Schematic runs. `signoff sim --schematic` runs of the record targets `schematic`, `schematic-trim` and
-  `schematic-function` on the same revision, with every block on its schematic, as the README records them.
-- Datasheet runs. `make datasheet` on this revision, with the detector and TIA extracted. It runs `eye` and `ac`
-  at tt and ss_hot and `trim` over 40 seeds at ss_cold. Its decks differ from revision 76036f3 only by the
-  `wrdata` lines that write the curves of the plots. Its eye, bandwidth and offset figures are those of the CI
-  run to the last printed digit.
+- Schematic runs. `signoff sim --schematic` runs with every block on its schematic. The `eye` and `model` rows
+  come from runs of revision CIREV. The other rows come from the record targets `schematic`, `schematic-trim`
+  and `schematic-function` on revision 76036f3, whose circuits and decks for those rows are the same apart from
+  the `wrdata` lines of the plots.
+- Datasheet runs. `make datasheet` on revision CIREV, with the detector and TIA extracted. It runs `eye` and
+  `ac` at tt and ss_hot, `trim` over 40 seeds at ss_cold and `model` at every corner.
 
 ### Schematic
 
@@ -173,7 +173,7 @@ a large swing, from an LNA, before it.
 
 We use the npn13G2 pair for two reasons:
 
-- At 127 GHz the HBT keeps most of the base swing on its junction. The fit below gives 0.79 of the base swing on
+- At 127 GHz the HBT keeps most of the base swing on its junction. The fit below gives 0.78 of the base swing on
   the junction at tt and 0.77 at ss_hot, on the extracted detector.
 - The collector current of the pair follows 2 Ic0 I0(ηA/Vt), whose second-order term depends only on Ic0 and
   the temperature. A replica sets Ic0, so the square term is well defined at every corner, and the pair needs
@@ -186,22 +186,21 @@ We did not simulate a CMOS squarer in this kit.
 | squaring devices | two NMOS, gates at threshold, 0.32 V common mode (Section V-B) | two npn13G2 of 8 units each, emitters grounded, Ic0 set by an 8-unit replica |
 | carrier at the squarer | 0.2 to 0.63 V amplitude, after a 10 dB LNA (Sections V-A, V-B) | 10 to 40 mV at each base, 20 to 80 mV between the bases, no LNA |
 | square law | output follows the square of the input swing up to about 0.5 V, then saturates (Section V-B) | current steps between the four levels equal within 2% |
-| baseband output | 20 to 150 mV at the self-mixer output (Section V-B) | -66.6 to +64.4 mV differential at tt, -38.6 to +35.9 mV at ss_hot |
-| detector current step per level | not given | 117.7, 119.7 and 120.0 uA at tt, 67.3, 68.1 and 68.0 uA at ss_hot |
-| eta | not applicable | 0.786 at tt, 0.767 at ss_hot |
+| baseband output | 20 to 150 mV at the self-mixer output (Section V-B) | -66.3 to +64.3 mV differential at tt, -38.4 to +35.9 mV at ss_hot |
+| detector current step per level | not given | 117.5, 119.4 and 119.6 uA at tt, 67.1, 68.0 and 67.9 uA at ss_hot |
+| eta | not applicable | 0.784 at tt, 0.765 at ss_hot |
 | Ic0 | not applicable | 468 uA at tt, 412 uA at ss_hot |
 | bandwidth | TIA 30 GHz, for 10 GBd (Section V-C) | 4.89 GHz at tt and 4.14 GHz at ss_hot, collector node to output, for 5 GBd |
 | output noise | 1 mV rms over 30 GHz at the self-mixer output (Section V-C) | 777 uV rms at tt, 740 uV at ss_hot, 10 MHz to 10 GHz at the differential output |
-| SNR | 22 to 39 dB at the self-mixer output, by channel alignment (Section V-C) | 34.88 dB at tt, 30.36 dB at ss_hot, smallest step over output noise |
+| SNR | 22 to 39 dB at the self-mixer output, by channel alignment (Section V-C) | 34.85 dB at tt, 30.34 dB at ss_hot, smallest step over output noise |
 | power | self-mixer 2.3 mW, converter 2.4 mW, LNA 24 mW (Table II) | 12.61 mW for the whole circuit at tt |
 
 The published figures are those of the sections named. Ours come from the extracted core. The detector steps,
 eta and Ic0 come from the datasheet runs' `eye` staircase, where each level is held for 1.5 ns at the bases
-within 0.05% of its target. `doc/plots.py`
-takes the mean collector current over the last 0.6 ns of each level and finds the eta for which
-2 Ic0 I0(ηA/Vt), with the run's Ic0 and temperature, spans the current from the 10 mV level to the 40 mV
-level. That law then gives each level within 0.7%. The baseband output levels, the noise and the SNR come from
-the same runs' eye and `.noise` (the same figures as the CI run), and the bandwidth from their `ac` runs.
+within 0.05% of its target. `doc/plots.py` takes the mean collector current over the last 0.6 ns of each
+level and fits eta to the three steps by least squares, with the run's Ic0 and temperature, as the `model`
+bench does on its own detector deck. That law then gives each level within 0.7%. The baseband output levels,
+the noise and the SNR come from the same runs' eye and `.noise`, and the bandwidth from their `ac` runs.
 
 ## Plots
 
@@ -234,5 +233,9 @@ The drawn detector and TIA, from the pictures that `make pictures` renders with 
 
 ![layout](layout.png)
 
-`doc/plots.py` also draws the model's staircase against the transistors' from the `staircase_model.txt` and
-`staircase_transistor.txt` files of a `model` run. No model run exists yet, so that plot is not drawn.
+The model against the transistors on the level staircase at every corner, each level held 1.5 ns (`model`,
+extracted core, datasheet runs). The model takes the base levels that the transistor staircase measured. The
+output falls along each level because the reference follows the staircase, and both runs correct for it in the
+same way before they compare steps.
+
+![model against transistors](staircase.png)
