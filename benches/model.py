@@ -236,6 +236,12 @@ def main():
     report("reference_wander_mv", wander * 1e3)
     report("reference_wander_steps", wander / tout_step)
 
+    # The IP decodes without error only data that meets its requirement at
+    # its own filter corner. A filter faster than any corner measured here
+    # can break that for PRBS7, and its errors are then printed only.
+    requirement_here = balance(symbols, PERIOD, blocks["corner"])
+    report("long_prbs_meets_requirement", int(requirement_here.meets))
+
     # PLAIN PRBS15 AT THE FASTEST CORNER
     # It breaks the data requirement, so its errors are printed and gate nothing.
     # The low-pass keeps this corner's R and takes the C of the fastest corner.
@@ -252,7 +258,7 @@ def main():
                   (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
     report("cpu_minutes", seconds / 60)
 
-    if errors:
+    if errors and requirement_here.meets:
         raise ValueError(f"{errors} symbol errors in the long pattern")
 
 

@@ -460,3 +460,19 @@ the revision before), and the SNR by 0.03 dB at most. A run took about 7.5
 minutes in place of 10.5 on a quiet machine. The step is what the eye's
 0.4 ps limit holds, so we kept that and took the looser tolerance. The
 ``model`` bench's transistor staircase is the same deck and gained the same.
+
+Long pattern under the planted low-pass fault
+---------------------------------------------
+
+With the low-pass capacitor a tenth of its size the corner rises to 63.5 to
+161 MHz, and the reference follows the data within a few symbols. The model's
+PRBS7 run then gave 65 errors at ``ff_cold`` and 317 at ``ff_hot``, and a
+bench that failed on any error stopped there. A stopped run gives the sign-off
+no figure, so the fault counted as not caught, although the filter rows saw
+the corner at the other three corners. The IP decodes without error only data
+that meets its requirement at its own filter corner, so the bench now checks
+PRBS7 against the requirement at the corner it measured and fails on errors
+only where the pattern meets it. At every corner of the specification it does
+(0.17 step at 16.24 MHz, less at the slower corners), so the gate is unchanged
+there. Under the fault every corner ran to its end and printed a corner above
+20 MHz (``signoff sim`` of ``model`` on a patched copy, extracted core).

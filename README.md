@@ -21,7 +21,8 @@ The published receiver squares the carrier with NMOS devices biased near thresho
 "A Millimeter-Wave CMOS Transceiver With Digitally Pre-Distorted PAM-4 Modulation for Contactless
 Communications", IEEE JSSC, Section V). At 127 GHz an HBT keeps most of the base swing on its junction and its
 exponential law gives a well-defined square term, so we use the npn13G2 pair. The datasheet
-(`doc/datasheet.md`) records the comparison with the figures of both.
+([doc/datasheet.md](doc/datasheet.md)) records the comparison with the figures of both, and gives the pins,
+operating conditions, results in each view and plots.
 
 The replica that sets Ic0 is fed partly from the constant-gm core and partly from its own Vbe across an rppd
 resistor, so Ic0 stays flat over temperature (415 and 412 uA at the slow corners, 468 uA at tt, 534 and
@@ -40,9 +41,9 @@ corners of the specification ran (tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.
 
 | row | limit (budget) | schematic, worst corner | extracted core, worst corner | bench |
 |---|---|---|---|---|
-| smallest eye step | at least 20 mV (26 schematic, 24 extracted) | 24.50 mV at ss_hot, 43.34 at tt | 24.37 mV at ss_hot, 43.09 at tt | `eye` |
+| smallest eye step | at least 20 mV (26 schematic, 24 extracted) | 24.45 mV at ss_hot, 43.21 at tt | 24.37 mV at ss_hot, 43.09 at tt | `eye` |
 | step ratio | at least 0.7 (0.78) | 0.866 at ss_cold, 0.979 at tt | 0.861 at ss_cold, 0.978 at tt | `eye` |
-| SNR, 10 MHz to 10 GHz, from .noise | at least 27 dB (29) | 30.21 dB at ss_hot, 34.76 at tt | 30.36 dB at ss_hot, 34.88 at tt | `eye` |
+| SNR, 10 MHz to 10 GHz, from .noise | at least 27 dB (29) | 30.19 dB at ss_hot, 34.74 at tt | 30.36 dB at ss_hot, 34.88 at tt | `eye` |
 | bandwidth, collector node to output | at least 3.5 GHz (4.2 schematic, 3.9 extracted), stretch 5 | 4.50 GHz | 4.14 GHz | `ac` at ss_hot |
 | TIA phase margin | at least 45 degrees (55) | 102.1 at ff_cold | 101.6 at ff_cold | `stability` |
 | bias start-up after 1.0 V, 10 ns ramp | at most 1000 ns (400) | 343 ns at ss_cold | 343 ns at ss_cold | `startup` |
@@ -89,7 +90,9 @@ The `model` bench (`benches/model.py`) fits every parameter at the corner it run
 block on the same netlist (`benches/model_*.sp`). It runs the model on the level staircase of the `eye` bench,
 with the base levels that the transistor staircase measured, and compares the smallest step with that
 staircase. It then runs 4,016 symbols of PRBS7 on the model from the settled reference, decodes them in Python
-with thresholds set once from the settled levels, and fails on any symbol error. A plain PRBS15 of the same
+with thresholds set once from the settled levels, and fails on any symbol error. The pattern meets the data
+requirement at every measured corner, so the gate holds at each of them. Only a filter faster than any of them
+can break the requirement for PRBS7, and the bench then prints the errors without failing. A plain PRBS15 of the same
 length at the fastest filter corner is printed beside it and gates nothing. The bench writes
 `staircase_model.txt` and `staircase_transistor.txt` (time and differential output) in its run folder.
 

@@ -98,9 +98,9 @@ The runs are these:
 
 | row | limit | worst figure | bench | run |
 |---|---|---|---|---|
-| smallest eye step | at least 20 mV | 24.50 mV at ss_hot (43.34 at tt) | `eye` | schematic runs |
+| smallest eye step | at least 20 mV | 24.45 mV at ss_hot (43.21 at tt) | `eye` | schematic runs |
 | step ratio | at least 0.7 | 0.866 at ss_cold (0.979 at tt) | `eye` | schematic runs |
-| SNR, 10 MHz to 10 GHz, estimated from .noise | at least 27 dB | 30.21 dB at ss_hot (34.76 at tt) | `eye` | schematic runs |
+| SNR, 10 MHz to 10 GHz, estimated from .noise | at least 27 dB | 30.19 dB at ss_hot (34.74 at tt) | `eye` | schematic runs |
 | bandwidth, collector node to output | at least 3.5 GHz | 4.50 GHz | `ac` at ss_hot | schematic runs |
 | bandwidth, stretch | at least 5 GHz | 4.50 GHz, missed | `ac` at ss_hot | schematic runs |
 | offset after the search | within 4 mV in 38 of 40 seeds | 40 of 40, from -2.18 to +2.16 mV | `trim`, 40 seeds at ss_cold | schematic runs |
@@ -111,6 +111,9 @@ The runs are these:
 | TIA phase margin | at least 45 degrees | 102.1 degrees at ff_cold | `stability` | schematic runs |
 | bias start-up, 10 ns ramp | at most 1000 ns | 343 ns at ss_cold | `startup` | schematic runs |
 | bias start-up, 100 us ramp | at most 1000 ns | settled before 1.0 V at every corner | `startup` | schematic runs |
+| low-pass corner, block simulation | 5 to 20 MHz | 6.40 MHz at ss_cold, 16.24 MHz at ff_hot | `model` | schematic runs |
+| smallest staircase step, model against transistors | within 10% | 4.23% at ss_cold (1.29% at tt) | `model` | schematic runs |
+| long PRBS on the model, 4,007 symbols | no symbol error | 0 at every corner | `model` | schematic runs |
 
 The `function` row at every corner has been run on the extracted core only.
 
@@ -131,6 +134,7 @@ The `function` row at every corner has been run on the extracted core only.
 | TIA phase margin | at least 45 degrees | 101.6 degrees at ff_cold | `stability` | CI run |
 | bias start-up, 10 ns ramp | at most 1000 ns | 343 ns at ss_cold | `startup` | CI run |
 | bias start-up, 100 us ramp | at most 1000 ns | settled before 1.0 V at every corner | `startup` | CI run |
+| low-pass corner, block simulation | 5 to 20 MHz | 6.40 MHz at ss_cold, 16.24 MHz at ff_hot | `model` | CI run |
 
 The extracted core meets every binding row. The stretch bandwidth is missed in both views.
 
