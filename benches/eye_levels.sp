@@ -102,7 +102,6 @@ echo "base_level_error_pct = $&level_error_pct"
 * in the eye it holds the data mean. Each output step is therefore scaled by
 * the TIA output step over the converter input step.
 let vout = v(outp) - v(outn)
-wrdata staircase_transistor.txt vout
 meas tran tout0 avg v(tout) from=0.9n to=1.5n
 meas tran tout1 avg v(tout) from=2.4n to=3n
 meas tran tout2 avg v(tout) from=3.9n to=4.5n

@@ -5,7 +5,6 @@ import resource
 import numpy as np
 
 from decks import prepare, printed, run_bench, run_deck, run_text
-from eye import settle_start
 
 from pam4.detector import fit_eta, square_law
 from pam4.eye import measure_eye, read_waveform
@@ -194,22 +193,21 @@ def main():
     blocks = characterise(folder)
 
     # TRANSISTOR STAIRCASE
-    settled = settle_start(folder)
-    for name in ("stair_step_min_mv", "base_level_error_pct"):
-        report(f"transistor_{name}", settled[name])
-    for index in range(4):
-        report(f"transistor_base_level_{index}_mv", settled[f"base_level_{index}_mv"])
+    names = [f"base_level_{index}_mv" for index in range(4)] + ["stair_step_min_mv"]
+    transistors = figures(run_deck(folder, "transistors", "benches/model_transistors.sp"), names)
+    for name, value in transistors.items():
+        report(f"transistor_{name}", value)
 
     # MODEL STAIRCASE
     # The same levels at the bases as the transistor staircase measured.
     place = model_folder(folder)
-    measured = np.array([settled[f"base_level_{index}_mv"] for index in range(4)]) * 1e-3
+    measured = np.array([transistors[f"base_level_{index}_mv"] for index in range(4)]) * 1e-3
     write_parameters(place, blocks, amplitudes=measured)
     log = run_model(place, "staircase", "benches/model_staircase.sp")
     for index in range(3):
         report(f"model_step_{index}{index + 1}_mv", printed(log, f"stair_step_{index}{index + 1}_mv"))
     model_step = printed(log, "stair_step_min_mv")
-    transistor_step = settled["stair_step_min_mv"]
+    transistor_step = transistors["stair_step_min_mv"]
     report("model_step_min_mv", model_step)
     report("step_error_pct", 100 * abs(model_step - transistor_step) / transistor_step)
     os.replace(os.path.join(place, "staircase_model.txt"), os.path.join(folder, "staircase_model.txt"))

@@ -442,7 +442,8 @@ We kept attempt 2. Its smallest step misses the plan's 3% at ``ss_cold``
 (4.16%) and meets the specification's 10% at every corner. With the eye decks
 at a relative tolerance of 1e-3 (below) the transistor staircase at
 ``ss_cold`` gives 41.73 mV in place of 41.77, and the same model misses by
-4.26% there. A detector form
+4.26% there. With the bench's own staircase of 0.75 ns levels (below) it
+misses by 4.09% at ``ss_cold`` and lies within 1.7% at the other corners. A detector form
 closer to a square law over the four levels, or an eta chosen from the block
 decks for the smallest TIA output step, would be the next step. Neither has
 been tried.
@@ -476,3 +477,17 @@ only where the pattern meets it. At every corner of the specification it does
 (0.17 step at 16.24 MHz, less at the slower corners), so the gate is unchanged
 there. Under the fault every corner ran to its end and printed a corner above
 20 MHz (``signoff sim`` of ``model`` on a patched copy, extracted core).
+
+Cost of the model bench
+-----------------------
+
+The first ``model`` bench compared the model with the eye's own staircase,
+two passes of 8 ns in all, which took 2.5 of its 3.2 CPU minutes. A planted
+fault reruns the bench at all five corners, and the sign-off shares its cores
+among the three faults, two each, so the low-pass fault ran in three rounds
+and took 10.8 of the 45.4 minutes of the clean-clone CI run. The model is
+given the base levels that the transistor run measures, so the eye's
+correction pass is not needed. The bench now runs one pass of its own with
+levels of 0.75 ns, which takes about 1 CPU minute. The chain settles within
+0.3 ns of an edge, and at tt the smallest step moved from 42.62 to 42.46 mV
+between levels of 1 ns and 0.75 ns.

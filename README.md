@@ -53,7 +53,7 @@ corners of the specification ran (tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.
 | supply power while receiving data | at most 13 mW (11.4) | 12.61 mW | 12.61 mW | `function` at tt |
 | symbol errors in the decoded window, whole circuit | none, at tt and at every corner | 0 at tt (run at tt only) | 0 at every corner | `function` |
 | low-pass corner, from its block simulation | 5 to 20 MHz | 6.40 MHz at ss_cold, 16.24 at ff_hot | 6.40 MHz at ss_cold, 16.24 at ff_hot | `model` |
-| model against transistors, smallest staircase step | at most 10% (3%) | 4.23% at ss_cold, 1.29 at tt | 4.26% at ss_cold, 1.22 at tt | `model` |
+| model against transistors, smallest staircase step | at most 10% (3%) | 4.08% at ss_cold, 1.02 at tt | 4.09% at ss_cold, 0.69 at tt | `model` |
 | long PRBS on the model, 4,007 symbols decoded | no symbol error, at every corner | 0 at every corner | 0 at every corner | `model` |
 | logic bench and reset test | no failure | no corners | 0 failures in 10,450 searches and 440 resets | `logic` |
 | slack of the routed search, slow and fast with a 5% derate | at least 0 ns | no corners | 0.116 ns, hold at the fast corner | `flow` |
@@ -74,7 +74,7 @@ bandwidth (3.9 GHz). Five budgets are missed, and they stand in `signoff/pending
   DAC 0.64 mA against 0.6 mA.
 - The converter's output pole with its whole load is 7.37 GHz at ss_cold and 7.82 GHz at ss_hot against the
   plan's 8 GHz (the `model` bench's converter deck).
-- The model's smallest staircase step lies 4.26% from the transistors' at ss_cold, against the plan's 3%. Three
+- The model's smallest staircase step lies 4.09% from the transistors' at ss_cold, against the plan's 3%. Three
   attempts at the fit are in the design notes.
 - The bandwidth misses the stretch row's 5 GHz.
 
@@ -87,9 +87,9 @@ converter is its gain with its output pole and a tanh fitted to its DC curve, an
 (k - 32 + done/2) LSB. The model is continuous-time only.
 
 The `model` bench (`benches/model.py`) fits every parameter at the corner it runs, from small decks of each
-block on the same netlist (`benches/model_*.sp`). It runs the model on the level staircase of the `eye` bench,
-with the base levels that the transistor staircase measured, and compares the smallest step with that
-staircase. It then runs 4,016 symbols of PRBS7 on the model from the settled reference, decodes them in Python
+block on the same netlist (`benches/model_*.sp`). It runs a level staircase on the transistors
+(`benches/model_transistors.sp`, levels of 0.75 ns) and the same staircase on the model, with the base levels
+that the transistor run measured, and compares the smallest steps. It then runs 4,016 symbols of PRBS7 on the model from the settled reference, decodes them in Python
 with thresholds set once from the settled levels, and fails on any symbol error. The pattern meets the data
 requirement at every measured corner, so the gate holds at each of them. Only a filter faster than any of them
 can break the requirement for PRBS7, and the bench then prints the errors without failing. A plain PRBS15 of the same
@@ -106,18 +106,18 @@ the detector and the TIA extracted and the other blocks on their schematics.
 | TIA Z_T, pole, compression current | 131.3 ohm, 6.57 GHz, 4.55 mA | 126.2, 5.28, 2.56 | 127.5, 5.45, 1.87 | 129.0, 7.91, 7.53 | 124.7, 7.46, 8.90 |
 | converter gain, pole, vsat | 3.03, 8.35 GHz, 285 mV | 3.12, 7.82, 283 | 3.09, 7.37, 238 | 2.88, 8.97, 266 | 3.11, 9.50, 330 |
 | DAC LSB, what done adds | 1.502 mV, 0.500 LSB | 1.491, 0.503 | 1.506, 0.501 | 1.545, 0.499 | 1.537, 0.504 |
-| smallest staircase step, transistors | 44.68 mV | 25.38 | 41.73 | 69.98 | 40.39 |
-| smallest staircase step, model | 44.14 mV | 25.40 | 43.51 | 68.24 | 39.32 |
-| model error (at most 10%, plan 3%) | 1.22% | 0.08% | 4.26% | 2.48% | 2.64% |
+| smallest staircase step, transistors | 42.46 mV | 24.35 | 40.01 | 65.36 | 38.71 |
+| smallest staircase step, model | 42.75 mV | 24.70 | 41.65 | 65.74 | 38.07 |
+| model error (at most 10%, plan 3%) | 0.69% | 1.44% | 4.09% | 0.59% | 1.67% |
 | PRBS7, symbol errors in 4,007 decoded | 0 | 0 | 0 | 0 | 0 |
 | PRBS7, reference wander | 0.101 step | 0.086 | 0.069 | 0.129 | 0.162 |
 | plain PRBS15 at 16.24 MHz, errors and wander | 29, 0.59 step | 28, 0.60 | 30, 0.60 | 30, 0.59 | 28, 0.59 |
-| CPU minutes | 2.99 | 2.88 | 3.18 | 3.09 | 3.04 |
+| CPU minutes | 2.01 | 1.98 | 2.08 | 1.91 | 1.97 |
 
 The model's smallest step misses the plan's 3% at ss_cold and meets the specification's 10% at every corner.
 The detector's steps in its block deck are flat within 2%, where I0 with one eta rises from the bottom step to
 the top, so the fitted steps run from 6.4% low to 5.5% high. The design notes give the three attempts at a
-better fit. The bench takes 2.9 to 3.2 CPU minutes a corner, most of it in the transistor staircase.
+better fit. The bench takes about 2 CPU minutes a corner, half of it in the transistor staircase.
 
 ## Layout
 

@@ -112,7 +112,7 @@ The runs are these:
 | bias start-up, 10 ns ramp | at most 1000 ns | 343 ns at ss_cold | `startup` | schematic runs |
 | bias start-up, 100 us ramp | at most 1000 ns | settled before 1.0 V at every corner | `startup` | schematic runs |
 | low-pass corner, block simulation | 5 to 20 MHz | 6.40 MHz at ss_cold, 16.24 MHz at ff_hot | `model` | schematic runs |
-| smallest staircase step, model against transistors | within 10% | 4.23% at ss_cold (1.29% at tt) | `model` | schematic runs |
+| smallest staircase step, model against transistors | within 10% | 4.08% at ss_cold (1.02% at tt) | `model` | schematic runs |
 | long PRBS on the model, 4,007 symbols | no symbol error | 0 at every corner | `model` | schematic runs |
 
 The `function` row at every corner has been run on the extracted core only.
@@ -146,7 +146,7 @@ simulations at the same corner, on the extracted core, and runs the long PRBS. I
 
 | row | limit | worst figure | bench | run |
 |---|---|---|---|---|
-| smallest staircase step, model against transistors | within 10% | 4.26% at ss_cold (1.22% at tt) | `model` | datasheet runs |
+| smallest staircase step, model against transistors | within 10% | 4.09% at ss_cold (0.69% at tt) | `model` | datasheet runs |
 | low-pass corner, lower limit | at least 5 MHz | 6.40 MHz at ss_cold | `model`, block simulation of the low-pass | datasheet runs |
 | low-pass corner, upper limit | at most 20 MHz | 16.24 MHz at ff_hot | `model`, block simulation of the low-pass | datasheet runs |
 | long PRBS, 4,007 PRBS7 symbols decoded with fixed thresholds | no symbol error | 0 at every corner | `model` | datasheet runs |
@@ -237,7 +237,7 @@ The drawn detector and TIA, from the pictures that `make pictures` renders with 
 
 ![layout](layout.png)
 
-The model against the transistors on the level staircase at every corner, each level held 1.5 ns (`model`,
+The model against the transistors on the level staircase at every corner, each level held 0.75 ns (`model`,
 extracted core, datasheet runs). The model takes the base levels that the transistor staircase measured. The
 output falls along each level because the reference follows the staircase, and both runs correct for it in the
 same way before they compare steps.
