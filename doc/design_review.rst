@@ -175,8 +175,8 @@ from the schematic or the extracted core.
        flat over temperature (see DR19). Five recorded attempts in the design
        notes show the plan's 26 mV out of reach within the DC stack at 1.08 V,
        so the budget stays on the pending list.
-     - ``eye`` and ``ac`` at every corner in CI: 24.37 mV and 4.14 GHz at
-       ``ss_hot`` on the extracted core (24.50 mV and 4.50 GHz on the
+     - ``eye`` and ``ac`` at every corner in CI: 24.32 mV and 4.14 GHz at
+       ``ss_hot`` on the extracted core (24.45 mV and 4.50 GHz on the
        schematic). The ``mismatch`` make target: smallest staircase step over
        20 seeds at ``ss_hot``, mean 25.33 mV, sigma 0.55 mV, mean minus three
        sigma 23.7 mV (extracted).
@@ -204,7 +204,7 @@ from the schematic or the extracted core.
      - ``eye_ratio`` accuracy
      - A short first staircase measures the base levels and corrects the
        source amplitudes.
-     - ``eye`` prints the four base levels. In CI each lies within 0.05% of
+     - ``eye`` prints the four base levels. In CI each lies within 0.06% of
        its target at every corner.
    * - DR16
      - ``make test`` failed on a fresh clone with no pytest.

@@ -41,9 +41,9 @@ corners of the specification ran (tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.
 
 | row | limit (budget) | schematic, worst corner | extracted core, worst corner | bench |
 |---|---|---|---|---|
-| smallest eye step | at least 20 mV (26 schematic, 24 extracted) | 24.45 mV at ss_hot, 43.21 at tt | 24.37 mV at ss_hot, 43.09 at tt | `eye` |
-| step ratio | at least 0.7 (0.78) | 0.866 at ss_cold, 0.979 at tt | 0.861 at ss_cold, 0.978 at tt | `eye` |
-| SNR, 10 MHz to 10 GHz, from .noise | at least 27 dB (29) | 30.19 dB at ss_hot, 34.74 at tt | 30.36 dB at ss_hot, 34.88 at tt | `eye` |
+| smallest eye step | at least 20 mV (26 schematic, 24 extracted) | 24.45 mV at ss_hot, 43.21 at tt | 24.32 mV at ss_hot, 42.96 at tt | `eye` |
+| step ratio | at least 0.7 (0.78) | 0.866 at ss_cold, 0.979 at tt | 0.861 at ss_cold, 0.977 at tt | `eye` |
+| SNR, 10 MHz to 10 GHz, from .noise | at least 27 dB (29) | 30.19 dB at ss_hot, 34.74 at tt | 30.34 dB at ss_hot, 34.85 at tt | `eye` |
 | bandwidth, collector node to output | at least 3.5 GHz (4.2 schematic, 3.9 extracted), stretch 5 | 4.50 GHz | 4.14 GHz | `ac` at ss_hot |
 | TIA phase margin | at least 45 degrees (55) | 102.1 at ff_cold | 101.6 at ff_cold | `stability` |
 | bias start-up after 1.0 V, 10 ns ramp | at most 1000 ns (400) | 343 ns at ss_cold | 343 ns at ss_cold | `startup` |
@@ -62,7 +62,7 @@ corners of the specification ran (tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.
 In the extracted `function` runs the search ended 2.895 us after the supply started, on code 31 (32 at ss_hot),
 with -0.80 to +0.74 mV left at the output once `done` had added its half LSB. The eye in the decoded window had
 a smallest step of 39.84 mV at tt and 22.80 mV at ss_hot. At ff_hot the whole circuit drew 19.86 mW. Each base
-level of the `eye` staircase lay within 0.05% of its target at every corner, and Ic0 was 412 to 547 uA.
+level of the `eye` staircase lay within 0.06% of its target at every corner, and Ic0 was 412 to 547 uA.
 
 The extracted core meets every binding row and the plan's extracted budgets for the step (24 mV) and the
 bandwidth (3.9 GHz). Five budgets are missed, and they stand in `signoff/pending` with their figures:
@@ -282,7 +282,8 @@ Runs too long for CI are make targets (`make records`, or one by name), each wri
 other blocks on the schematic, as in CI. Failures are listed too. All but `trim-second-draw` and `dac-settling`
 ran before the DAC's source resistors followed the 155 ohm loads (1.67 mV an LSB then, 1.5 mV now). That change
 moves the offset of the staircase runs and the trim residuals of `crossed`, not their steps, bandwidths or
-start-up.
+start-up. The runs of `mismatch`, `settling` and `crossed-eye` also ran the eye's staircase at a relative
+tolerance of 1e-4, which moves a step by 0.3% at most against the 1e-3 of the present decks (design notes).
 
 | target | what it runs | result |
 |---|---|---|

@@ -121,9 +121,9 @@ The `function` row at every corner has been run on the extracted core only.
 
 | row | limit | worst figure | bench | run |
 |---|---|---|---|---|
-| smallest eye step | at least 20 mV | 24.37 mV at ss_hot (43.09 at tt) | `eye` | CI run, datasheet runs |
-| step ratio | at least 0.7 | 0.861 at ss_cold (0.978 at tt) | `eye` | CI run |
-| SNR, 10 MHz to 10 GHz, estimated from .noise | at least 27 dB | 30.36 dB at ss_hot (34.88 at tt) | `eye` | CI run, datasheet runs |
+| smallest eye step | at least 20 mV | 24.32 mV at ss_hot (42.96 at tt) | `eye` | CI run, datasheet runs |
+| step ratio | at least 0.7 | 0.861 at ss_cold (0.977 at tt) | `eye` | CI run |
+| SNR, 10 MHz to 10 GHz, estimated from .noise | at least 27 dB | 30.34 dB at ss_hot (34.85 at tt) | `eye` | CI run, datasheet runs |
 | bandwidth, collector node to output | at least 3.5 GHz | 4.14 GHz | `ac` at ss_hot | CI run, datasheet runs |
 | bandwidth, stretch | at least 5 GHz | 4.14 GHz, missed | `ac` at ss_hot | CI run, datasheet runs |
 | offset after the search | within 4 mV in 38 of 40 seeds | 40 of 40, from -2.30 to +2.61 mV | `trim`, 40 seeds at ss_cold | CI run, datasheet runs |
