@@ -20,9 +20,8 @@ SKIP = 8            # symbols while the poles settle from the first symbol's poi
 SEED = 1
 
 # The fastest low-pass corner, 16.24 MHz, is the one that this bench measured
-# at ff_hot on the extracted core (12.76 MHz at ff_cold). The architecture's
-# Ports section gives 14.8 MHz from the tolerances of rhigh and the MIM alone,
-# which leaves out the fall of rhigh with temperature.
+# at ff_hot on the extracted core (12.76 MHz at ff_cold), since rhigh falls
+# with temperature as well as with process.
 FASTEST_CORNER = 16.24e6
 
 

@@ -31,10 +31,10 @@ the search within half an LSB.
 
 ## Results
 
-The extracted column comes from the `signoff run` that `.ci/run` made on a clean clone of revision CIREV, with the
+The extracted column comes from the `signoff run` that `.ci/run` made on a clean clone of revision bceae7d, with the
 detector and the TIA drawn and extracted (capacitance only) and the other blocks on their schematics. The
 schematic column comes from `signoff sim --schematic` runs, with every block on its schematic: the `eye` and
-`model` rows from runs of revision CIREV, the others from the targets `schematic`, `schematic-trim` and
+`model` rows from runs of revision bceae7d, the others from the targets `schematic`, `schematic-trim` and
 `schematic-function` on revision 76036f3, whose circuits and decks for those rows are the same. All five
 corners of the specification ran (tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.08 V, ff_cold and ff_hot at
 1.32 V, hot 85 C and cold -20 C), except where a row or a cell names fewer. The limit is the specification's, and the plan's budget follows in parentheses.
@@ -64,8 +64,9 @@ with -0.80 to +0.74 mV left at the output once `done` had added its half LSB. Th
 a smallest step of 39.84 mV at tt and 22.80 mV at ss_hot. At ff_hot the whole circuit drew 19.86 mW. Each base
 level of the `eye` staircase lay within 0.06% of its target at every corner, and Ic0 was 412 to 547 uA.
 
-The extracted core meets every binding row and the plan's extracted budgets for the step (24 mV) and the
-bandwidth (3.9 GHz). Five budgets are missed, and they stand in `signoff/pending` with their figures:
+In that CI run `signoff run` said SIGNOFF PASS for `vilrect`, `detector` and `tia`, and caught every planted
+fault. The extracted core meets every binding row and the plan's extracted budgets for the step (24 mV) and the
+bandwidth (3.9 GHz). Six budgets are missed, and they stand in `signoff/pending` with their figures:
 
 - The smallest step at ss_hot misses the plan's 26 mV on the schematic. Five attempts at the gain and bandwidth
   trade are in the design notes. At 1.08 V the collector floor, the RF drop of 2 Ic0 and the converter's tail
@@ -77,6 +78,7 @@ bandwidth (3.9 GHz). Five budgets are missed, and they stand in `signoff/pending
 - The model's smallest staircase step lies 4.09% from the transistors' at ss_cold, against the plan's 3%. Three
   attempts at the fit are in the design notes.
 - The bandwidth misses the stretch row's 5 GHz.
+- The clean-clone CI run took 41 minutes 19 s against the plan's 40 minutes (see CPU time below).
 
 ## Model
 
@@ -96,8 +98,9 @@ can break the requirement for PRBS7, and the bench then prints the errors withou
 length at the fastest filter corner is printed beside it and gates nothing. The bench writes
 `staircase_model.txt` and `staircase_transistor.txt` (time and differential output) in its run folder.
 
-The figures below come from the `model` run of `make datasheet` on this revision, at the five corners, with
-the detector and the TIA extracted and the other blocks on their schematics.
+The figures below come from the `model` run of `make datasheet` on revision bceae7d, at the five corners, with
+the detector and the TIA extracted and the other blocks on their schematics. The clean-clone CI run of the same
+revision printed the same figures.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -185,7 +188,7 @@ folder, on one core.
 The bench prints the worst setup and hold slack over both corners from the flow's final report, and the
 router's violations, and fails on a failed step, a missing report or an SDC without its derates.
 
-These results come from `signoff sim` runs of both benches on this revision. CI has not run them yet.
+These results come from the clean-clone CI run of revision bceae7d. Earlier `signoff sim` runs gave the same.
 
 | row | limit | result | bench |
 |---|---|---|---|
@@ -303,24 +306,30 @@ transistors with fast passives and the reverse at the opposite supply and temper
 
 ## CPU time
 
-The carrier and the search clock set the CI time. The times below are wall times of the runs in the same
-clean-clone `.ci/run`, each on one thread, with up to eight runs sharing the eight cores.
+The carrier and the search clock set the CI time. The times below are wall times of the runs in the
+clean-clone `.ci/run` of revision bceae7d, each on one thread, with up to eight runs sharing the eight cores.
 
 | bench | time a run | runs in a sign-off | sum |
 |---|---|---|---|
-| `function` | 25.7 to 26.4 min (2.9 us of search, then 66 ns of carrier) | 5 | 130 min |
-| `eye` | 11.4 to 11.9 min (a short and a full staircase, 14.4 ns of eye, `.noise`) | 5 | 58 min |
-| `trim` | 0.7 to 0.9 min (from the settled point, 16-cycle wait) | 40 | 32 min |
-| `startup` | 1.6 to 2.4 min | 10 | 19 min |
-| `ac`, `stability` | under 10 s | 6 | under 1 min |
+| `function` | 24.6 to 26.2 min (2.9 us of search, then 66 ns of carrier) | 5 | 128 min |
+| `eye` | 6.4 to 6.6 min (a short and a full staircase, 14.4 ns of eye, `.noise`) | 5 | 33 min |
+| `trim` | 0.5 to 0.8 min (from the settled point, 16-cycle wait) | 40 | 25 min |
+| `startup` | 1.5 to 2.6 min | 10 | 20 min |
+| `model` | 1.5 to 1.8 min (block decks, a 3 ns transistor staircase, 8,032 symbols on the model) | 5, and 5 with its planted fault | 17 min |
+| `flow` | 2.5 min | 1 | 2.5 min |
+| `ac`, `stability`, `logic` | under 10 s | 7, and 2 with planted faults | under 1 min |
 | `detector`, `tia` configurations | DRC, LVS, extraction, one row and the planted fault | 2 | under 1 min |
-| `logic` | 12 s (10,450 searches in Icarus), from `signoff sim` outside CI | 2, with its planted fault | under 1 min |
-| `flow` | 2.1 min on one core, from `signoff sim` outside CI | 1 | 2 min |
-| `model` | 3.4 to 3.7 CPU min, from `signoff sim` runs, not yet timed in CI | 10, with its planted fault | about 36 min |
 
-The whole `.ci/run` took 39 minutes 14 s (233 CPU minutes), within the plan's 40 minutes and over the 30 minutes
-that we aim for. `signoff run` starts the runs in the order of the rows, so the five `function` runs started
-10.5 minutes in, after the `eye` runs and the 40 `trim` seeds, and set the end. About 91% of the time points of
-a `function` run fall in its 66 ns of carrier, which it runs with the trapezoidal rule at a relative tolerance
-of 2e-3. It has not been timed on two cores. The `logic` and `flow` benches were not in that run. With the
-planted logic fault they add about 2.5 CPU minutes.
+The whole `.ci/run` took 41 minutes 19 s (229 CPU minutes), 1.3 minutes over the plan's 40 minutes and over
+the 30 minutes that we aim for. The row checks took 34.6 minutes and the three planted faults 5.6 minutes after
+them. `signoff run` starts the runs in about the order of the rows, so the five `function` runs started 7 to 9
+minutes in, once the `eye` runs and the 40 `trim` seeds had their cores, and set the end of the row checks. The
+sign-off gives each planted fault an equal share of the cores, two of eight, so the low-pass fault runs the
+`model` bench at its five corners in three rounds. About 91% of the time points of a `function` run fall in its
+66 ns of carrier, which it runs with the trapezoidal rule at a relative tolerance of 2e-3. It has not been timed
+on two cores.
+
+Two changes in this revision shortened CI. The eye decks run at a relative tolerance of 1e-3 in place of 1e-4,
+and the `model` bench runs a one-pass transistor staircase of its own in place of the eye's two passes (design
+notes). The first clean-clone run of the revision before the second change took 45 minutes 23 s, with 10.8
+minutes in the planted faults.

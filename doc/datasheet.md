@@ -85,13 +85,13 @@ passives and HBT, -20 C and 85 C). A row runs at all five unless its bench colum
 
 The runs are these:
 
-- CI run. The `signoff run` of `.ci/run` on a clean clone of revision CIREV, with the detector and TIA
+- CI run. The `signoff run` of `.ci/run` on a clean clone of revision bceae7d, with the detector and TIA
   extracted.
 - Schematic runs. `signoff sim --schematic` runs with every block on its schematic. The `eye` and `model` rows
-  come from runs of revision CIREV. The other rows come from the record targets `schematic`, `schematic-trim`
+  come from runs of revision bceae7d. The other rows come from the record targets `schematic`, `schematic-trim`
   and `schematic-function` on revision 76036f3, whose circuits and decks for those rows are the same apart from
   the `wrdata` lines of the plots.
-- Datasheet runs. `make datasheet` on revision CIREV, with the detector and TIA extracted. It runs `eye` and
+- Datasheet runs. `make datasheet` on revision bceae7d, with the detector and TIA extracted. It runs `eye` and
   `ac` at tt and ss_hot, `trim` over 40 seeds at ss_cold and `model` at every corner.
 
 ### Schematic
@@ -142,14 +142,14 @@ The extracted core meets every binding row. The stretch bandwidth is missed in b
 
 The Verilog-A model of the detector, TIA, low-pass, converter and DAC takes its parameters from block
 simulations at the same corner, on the extracted core, and runs the long PRBS. Its figures come from the
-`model` run of the datasheet runs.
+`model` run of the datasheet runs, and the CI run gave the same.
 
 | row | limit | worst figure | bench | run |
 |---|---|---|---|---|
-| smallest staircase step, model against transistors | within 10% | 4.09% at ss_cold (0.69% at tt) | `model` | datasheet runs |
-| low-pass corner, lower limit | at least 5 MHz | 6.40 MHz at ss_cold | `model`, block simulation of the low-pass | datasheet runs |
-| low-pass corner, upper limit | at most 20 MHz | 16.24 MHz at ff_hot | `model`, block simulation of the low-pass | datasheet runs |
-| long PRBS, 4,007 PRBS7 symbols decoded with fixed thresholds | no symbol error | 0 at every corner | `model` | datasheet runs |
+| smallest staircase step, model against transistors | within 10% | 4.09% at ss_cold (0.69% at tt) | `model` | CI run, datasheet runs |
+| low-pass corner, lower limit | at least 5 MHz | 6.40 MHz at ss_cold | `model`, block simulation of the low-pass | CI run, datasheet runs |
+| low-pass corner, upper limit | at most 20 MHz | 16.24 MHz at ff_hot | `model`, block simulation of the low-pass | CI run, datasheet runs |
+| long PRBS, 4,007 PRBS7 symbols decoded with fixed thresholds | no symbol error | 0 at every corner | `model` | CI run, datasheet runs |
 
 The plan aims at 3% for the model, which ss_cold misses. The detector's steps in its block simulation are
 flat within 2%, while 2 Ic0 I0(ηA/Vt) with one η rises from the bottom step to the top. Plain PRBS15 at the
