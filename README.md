@@ -48,9 +48,9 @@ corners of the specification ran (tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.
 | TIA phase margin | at least 45 degrees (55) | 102.1 at ff_cold | 101.6 at ff_cold | `stability` |
 | bias start-up after 1.0 V, 10 ns ramp | at most 1000 ns (400) | 343 ns at ss_cold | 343 ns at ss_cold | `startup` |
 | bias start-up, 100 us ramp | at most 1000 ns | settled before 1.0 V at every corner | settled before 1.0 V at every corner | `startup` |
-| offset after the search | 38 of 40 seeds within 4 mV | 40 of 40, from -2.18 to +2.17 mV, sigma 0.96 mV | 40 of 40, from -2.30 to +2.61 mV, sigma 1.05 mV | `trim` at ss_cold, 40 seeds |
+| offset after the search | 38 of 40 seeds within 4 mV | 40 of 40, from -2.18 to +2.16 mV, sigma 0.96 mV | 40 of 40, from -2.30 to +2.61 mV, sigma 1.05 mV | `trim` at ss_cold, 40 seeds |
 | offset before the search | reported (sigma 10 mV) | sigma 8.22 mV, from -18.1 to +15.1 mV | sigma 9.48 mV, from -15.3 to +20.2 mV | same run |
-| supply power while receiving data | at most 13 mW (11.4) | 12.61 mW | 12.61 mW | `function` at tt |
+| supply power while receiving data | at most 13 mW (11.4) | 12.60 mW | 12.61 mW | `function` at tt |
 | symbol errors in the decoded window, whole circuit | none, at tt and at every corner | 0 at tt (run at tt only) | 0 at every corner | `function` |
 | low-pass corner, from its block simulation | 5 to 20 MHz | 6.40 MHz at ss_cold, 16.24 at ff_hot | 6.40 MHz at ss_cold, 16.24 at ff_hot | `model` |
 | model against transistors, smallest staircase step | at most 10% (3%) | 4.08% at ss_cold, 1.02 at tt | 4.09% at ss_cold, 0.69 at tt | `model` |
