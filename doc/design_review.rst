@@ -217,10 +217,15 @@ from the schematic or the extracted core.
      - CI took 44 minutes. Each ``trim`` seed spent 80% of its points in the
        256-cycle wait, and the ``function`` runs started 17 minutes in.
      - CI time
-     - ``function`` is listed first. The wait is the parameter
-       ``WAIT_CYCLES`` of ``offset_search``, 256 in ``function`` and 16 in
-       ``trim``, which starts from the settled point and takes about 35 s.
+     - The wait is the parameter ``WAIT_CYCLES`` of ``offset_search``, 256
+       in ``function`` and 16 in ``trim``, which starts from the settled
+       point and takes about 35 s. Listing ``function`` first did not change
+       the order, since the sign-off starts runs in about the order of the
+       rows. The eye decks run at a relative tolerance of 1e-3, and the
+       ``model`` bench runs a short staircase of its own (design notes).
      - The CPU time of each bench of the clean-clone CI run, in the README.
+       That run took 41 minutes 19 s, still over the plan's 40 minutes, and
+       the miss is on the pending list.
    * - DR18
      - A PMOS source that raises the TIA loop gain makes the TIA output pole
        dominant.
