@@ -34,8 +34,10 @@ the search within half an LSB.
 The extracted column comes from the `signoff run` that `.ci/run` made on a clean clone of revision bceae7d, with the
 detector and the TIA drawn and extracted (capacitance only) and the other blocks on their schematics. The
 schematic column comes from `signoff sim --schematic` runs, with every block on its schematic: the `eye` and
-`model` rows from runs of revision bceae7d, the others from the targets `schematic`, `schematic-trim` and
-`schematic-function` on revision 76036f3, whose circuits and decks for those rows are the same. All five
+`model` rows from runs of revision bceae7d, the others from runs of revision 76036f3 (folders `schematic-ac`,
+`schematic-startup`, `schematic-trim` and `schematic-function` under `build/records`), whose
+circuits and decks for those rows are the same. The targets `schematic`, `schematic-trim` and
+`schematic-function` repeat them. All five
 corners of the specification ran (tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.08 V, ff_cold and ff_hot at
 1.32 V, hot 85 C and cold -20 C), except where a row or a cell names fewer. The limit is the specification's, and the plan's budget follows in parentheses.
 
@@ -136,7 +138,7 @@ DRC in the kit's deck, LVS and capacitance extraction, and one row on the block 
 - `tia` (19.7 x 17.4 um): the NMOS in 10 fingers of 10 um with its guard ring, RD and RF in rppd. Its `in` and
   `fb` pads abut the detector's collector bar, so the collector net is a short abutting wire.
 
-The figures below come from the same clean-clone CI run, on the extracted cells.
+The figures below come from the same clean-clone CI run of bceae7d, on the extracted cells.
 
 | drawn cell | DRC | LVS | wiring capacitance | row on the block alone |
 |---|---|---|---|---|
@@ -196,7 +198,8 @@ These results come from the clean-clone CI run of revision bceae7d. Earlier `sig
 | `logic_slack` | at least 0 ns | 0.116 ns, hold at the fast corner. Setup 4.46 ns at the slow corner | `flow` |
 | `logic_route` | no violation | 0 | `flow` |
 
-The routed search has 111 cells, 26 of them registers, in a core of 5,988 um².
+In the final report of the CI run's flow the routed search has 111 cells, 26 of them registers, in a core of
+5,988 um².
 
 ## Ports
 

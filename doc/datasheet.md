@@ -88,9 +88,8 @@ The runs are these:
 - CI run. The `signoff run` of `.ci/run` on a clean clone of revision bceae7d, with the detector and TIA
   extracted.
 - Schematic runs. `signoff sim --schematic` runs with every block on its schematic. The `eye` and `model` rows
-  come from runs of revision bceae7d. The other rows come from the record targets `schematic`, `schematic-trim`
-  and `schematic-function` on revision 76036f3, whose circuits and decks for those rows are the same apart from
-  the `wrdata` lines of the plots.
+  come from runs of revision bceae7d. The other rows come from runs of revision 76036f3, as the README lists
+  them, whose circuits and decks for those rows are the same apart from the `wrdata` lines of the plots.
 - Datasheet runs. `make datasheet` on revision bceae7d, with the detector and TIA extracted. It runs `eye` and
   `ac` at tt and ss_hot, `trim` over 40 seeds at ss_cold and `model` at every corner.
 
