@@ -10,15 +10,15 @@ xdetector inp inn col rep 0 detector
 * The TIA has a supply branch of its own, so that its device current can be
 * read from terminals, since the extracted core renumbers its devices.
 vtia vdd vdd_tia dc 0
-xtia vdd_tia 0 col tout feedback tia
+xtia vdd_tia 0 col tout feedback pd tia
 vdetector feedback col dc 0
-xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision baseband
+xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd baseband
 iin 0 col dc 0 ac 1
 venvelope envelope 0 dc 0
 cloadp outp 0 50f
 cloadn outn 0 50f
 
-* CODE 32, SEARCH DONE, STROBE LOW
+* CODE 32, SEARCH DONE, STROBE LOW, POWERED UP
 vhigh high 0 {vdd}
 rcode5 high code5 1k
 rcode4 code4 0 1k
@@ -28,6 +28,7 @@ rcode1 code1 0 1k
 rcode0 code0 0 1k
 rdone high done 1k
 rstrobe strobe 0 1k
+rpd pd 0 1k
 cdecision decision 0 5f
 
 .option num_threads=1

@@ -11,13 +11,13 @@ rsupply supply vdd 0.2
 * probe in the TIA loop that reads the detector current, because the drawn
 * detector's units carry no names to probe.
 xdetector inp inn col rep 0 detector
-xtia vdd 0 col tout feedback tia
+xtia vdd 0 col tout feedback pd tia
 vdetector feedback col dc 0
-xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision baseband
+xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd baseband
 cloadp outp 0 50f
 cloadn outn 0 50f
 
-* CODE 32, SEARCH DONE, STROBE LOW
+* CODE 32, SEARCH DONE, STROBE LOW, POWERED UP
 vhigh high 0 {vdd}
 rcode5 high code5 1k
 rcode4 code4 0 1k
@@ -27,6 +27,7 @@ rcode1 code1 0 1k
 rcode0 code0 0 1k
 rdone high done 1k
 rstrobe strobe 0 1k
+rpd pd 0 1k
 cdecision decision 0 5f
 
 * Mean base current with data, drawn off the tap while the first deck finds it.

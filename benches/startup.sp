@@ -9,14 +9,14 @@ Vilrect bias start-up on a supply ramp
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.2
 xdetector inp inn col rep 0 detector
-xtia vdd 0 col tout feedback tia
-xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision baseband
+xtia vdd 0 col tout feedback pd tia
+xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd baseband
 vdetector feedback col dc 0
 venvelope envelope 0 dc 0
 cloadp outp 0 50f
 cloadn outn 0 50f
 
-* CODE 32, SEARCH NOT DONE, STROBE LOW
+* CODE 32, SEARCH NOT DONE, STROBE LOW, POWERED UP
 rcode5 vdd code5 1k
 rcode4 code4 0 1k
 rcode3 code3 0 1k
@@ -25,6 +25,7 @@ rcode1 code1 0 1k
 rcode0 code0 0 1k
 rdone done 0 1k
 rstrobe strobe 0 1k
+rpd pd 0 1k
 cdecision decision 0 5f
 
 * The ramp time as a voltage, for the control section to read.

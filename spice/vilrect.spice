@@ -1,14 +1,14 @@
 * Vilrect receive baseband, leaf cells assembled with estimated wire loads
 
-.subckt vilrect vdd vss inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision
+.subckt vilrect vdd vss inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd
 xdetector inp inn col rep vss detector
-xtia vdd vss col tout col tia
-xbaseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision baseband
+xtia vdd vss col tout col pd tia
+xbaseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd baseband
 .ends
 
 * Everything behind the TIA output. Benches that break the TIA loop or drive
 * the collector node instantiate the detector and TIA beside it.
-.subckt baseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision
+.subckt baseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd
 xlowpass tout ref vss lowpass
 xconverter vdd vss tout ref nbias outp outn converter
 xtrim vdd vss nbias code5 code4 code3 code2 code1 code0 done outp outn trim_dac

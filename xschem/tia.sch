@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {RD 72 ohm: 2.1 mA in M1 at ss_hot for a loop gain near 1.5.
+T {RD 68 ohm plus the switch, 72 ohm at tt: 2.1 mA in M1 at ss_hot for a loop gain near 1.5.
 A larger RD starves M1 at 1.08 V and gives back the gain in bandwidth} 60 -260 0 0 0.3 0.3 {}
+T {Power-down switch, 4 ohm at tt and 6 ohm at ss_hot, taken out of RD so that the headroom stays.
+It sits at the supply end, where its drain capacitance loads no signal node} 60 -400 0 0 0.3 0.3 {}
 T {RF 222 ohm, Z_T near 130 ohm at tt.
 Carries 2 Ic0 = 1 mA, so the output sits 0.22 V above the input} 260 -120 0 0 0.3 0.3 {}
 T {The loop closes outside the cell (fb to in) so that a stability probe can break it
@@ -17,8 +19,14 @@ C {iopin.sym} -200 -200 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -160 0 0 {name=p3 lab=in}
 C {iopin.sym} -200 -120 0 0 {name=p4 lab=out}
 C {iopin.sym} -200 -80 0 0 {name=p5 lab=fb}
-C {sg13g2_pr/rppd.sym} 40 -180 0 0 {name=RD w=10e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 -210 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {iopin.sym} -200 -40 0 0 {name=p6 lab=pd}
+C {sg13g2_pr/rppd.sym} 40 -180 0 0 {name=RD w=10e-6 l=2.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 -210 0 0 {name=l1 sig_type=std_logic lab=switched}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -320 0 0 {name=MSWITCH l=0.13u w=500u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 40 -290 0 1 {name=l9 sig_type=std_logic lab=switched}
+C {lab_pin.sym} 0 -320 0 0 {name=l10 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 40 -350 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 40 -320 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 40 -150 0 0 {name=l2 sig_type=std_logic lab=out}
 C {sg13g2_pr/rppd.sym} 240 -80 0 0 {name=RF w=5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 -110 0 0 {name=l3 sig_type=std_logic lab=out}
