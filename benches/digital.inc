@@ -9,8 +9,8 @@ xclock_buffer clock clock_source vdd 0 sg13g2_buf_1
 * logic would take as two edges.
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
-abridge_in [reset_n decision clock] [reset_digital decision_digital clock_digital] to_digital
-asearch [reset_digital decision_digital clock_digital]
+abridge_in [pd reset_n decision clock] [pd_digital reset_digital decision_digital clock_digital] to_digital
+asearch [pd_digital reset_digital decision_digital clock_digital]
 + [done_digital strobe_digital code5_digital code4_digital code3_digital code2_digital code1_digital code0_digital] search
 abridge_out [done_digital strobe_digital code5_digital code4_digital code3_digital code2_digital code1_digital code0_digital]
 + [done_logic strobe_logic code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic] to_analog

@@ -8,6 +8,8 @@ from decks import run_bench
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 CONFIG = "flow/config.mk"
 DESIGN = "ihp-sg13g2/offset_search/base"
+FAST_LIB = os.path.join(FLOW_HOME, "platforms/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32V_m40C.lib")
+FAST_VDD = 1.32
 
 
 def metric(path, name):
@@ -16,6 +18,16 @@ def metric(path, name):
     if name not in metrics:
         raise KeyError(f"{name} is not in {path}")
     return float(metrics[name])
+
+
+def total_power(path):
+    """Total power in W from an OpenSTA power report."""
+    with open(path) as file:
+        for line in file:
+            fields = line.split()
+            if fields and fields[0] == "Total" and len(fields) >= 5:
+                return float(fields[4])
+    raise ValueError(f"{path} has no total power")
 
 
 def main():
@@ -47,10 +59,21 @@ def main():
     if listed != violations:
         raise ValueError(f"the router's report lists {listed} violations and its metrics {violations:g}")
 
+    # POWER-DOWN CURRENT
+    report = os.path.join(folder, "powerdown_power.rpt")
+    environment = dict(os.environ, FAST_LIB=FAST_LIB, RESULTS=os.path.join(work, "results", DESIGN), REPORT=report)
+    with open(os.path.join(folder, "power.log"), "w") as log:
+        result = subprocess.run(["openroad", "-exit", "-no_init", os.path.abspath("flow/powerdown_power.tcl")],
+                                cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RuntimeError(f"the power report stopped with exit {result.returncode}, see power.log")
+    powerdown_ua = total_power(report) / FAST_VDD * 1e6
+
     print(f"setup_slack_ns = {setup:.4g}")
     print(f"hold_slack_ns = {hold:.4g}")
     print(f"worst_slack_ns = {min(setup, hold):.4g}")
     print(f"route_violations = {int(violations)}")
+    print(f"logic_powerdown_ua = {powerdown_ua:.4g}")
     print(f"flow_minutes = {minutes:.3g}")
 
 

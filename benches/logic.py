@@ -4,7 +4,7 @@ import subprocess
 
 from decks import run_bench
 
-SOURCES = ["rtl/offset_search.sv", "benches/logic_bench.sv"]
+SOURCES = ["rtl/offset_search.sv", "benches/clock_gate_model.sv", "benches/logic_bench.sv"]
 
 
 def main():

@@ -18,6 +18,10 @@ module search_loop #(
   localparam real TAU_PS      = SETTLE_PS / $ln(16.0 / 0.1);
   localparam real DECIDE_PS   = 2000.0;  // comparator decision after the strobe
 
+  // The analog blocks are back 1 us after pd falls. A search with a shorter
+  // wait than that (the trim bench's) is held to its wait instead.
+  localparam real WAKE_PS = WAIT_CYCLES * CLOCK_PS < 1.0e6 ? WAIT_CYCLES * CLOCK_PS : 1.0e6;
+
   // CYCLES
   // Reset release, wait, and per bit two cycles of settling, the strobe and
   // the decision, with room to spare.
@@ -26,6 +30,7 @@ module search_loop #(
   localparam int HOLD_CYCLES = 10;
 
   logic       rst_n;
+  logic       pd = 1'b0;
   logic       decision;
   logic [5:0] code;
   logic       strobe;
@@ -34,6 +39,7 @@ module search_loop #(
   offset_search #(.WAIT_CYCLES(WAIT_CYCLES)) search (
     .clk      (clk),
     .rst_n    (rst_n),
+    .pd       (pd),
     .decision (decision),
     .code     (code),
     .strobe   (strobe),
@@ -76,9 +82,17 @@ module search_loop #(
 
   initial decision = $random(seed) & 1;
 
+  // In power-down and until the analog blocks are back the comparator's
+  // decision means nothing, so the model gives a random one.
+  realtime pd_rose = -1.0e15;
+  realtime pd_fell = -1.0e15;
+
   always @(posedge strobe) begin
     sampled_mv = output_mv();
-    decision <= #(DECIDE_PS) sampled_mv > comparator_mv;
+    if (pd || $realtime - pd_fell < WAKE_PS)
+      decision <= #(DECIDE_PS) $random(seed) & 1;
+    else
+      decision <= #(DECIDE_PS) sampled_mv > comparator_mv;
   end
 
   // CHECKS
@@ -89,6 +103,7 @@ module search_loop #(
   int searches = 0;
   int end_codes = 0;
   int resets = 0;
+  int powerdowns = 0;
   real residual_low_mv = 1e9;
   real residual_high_mv = -1e9;
   real centred_low_lsb = 1e9;   // residual from the comparator's threshold
@@ -132,6 +147,10 @@ module search_loop #(
       fail($sformatf("strobe %0.1f ns after a code change", ($realtime - changed) / 1000.0));
     if ($realtime - released < WAIT_CYCLES * CLOCK_PS)
       fail($sformatf("strobe %0.1f ns after reset release", ($realtime - released) / 1000.0));
+    if (pd && $realtime > pd_rose)
+      fail($sformatf("strobe %0.1f ns into power-down", ($realtime - pd_rose) / 1000.0));
+    if ($realtime - pd_fell < WAKE_PS)
+      fail($sformatf("strobe %0.1f ns after pd fell", ($realtime - pd_fell) / 1000.0));
   end
 
   // The residue of the largest step at the strobe, which may tip a decision
@@ -148,8 +167,8 @@ module search_loop #(
   endfunction
 
   task automatic account(input string label);
-    $display("%s: %0d searches, %0d beyond the DAC's range, %0d resets, %0d failures",
-             label, searches, end_codes, resets, failures);
+    $display("%s: %0d searches, %0d beyond the DAC's range, %0d resets, %0d power-downs, %0d failures",
+             label, searches, end_codes, resets, powerdowns, failures);
     $display("%s: residual %0.3f to %0.3f mV, %0.3f to %0.3f LSB from the comparator's threshold",
              label, residual_low_mv, residual_high_mv, centred_low_lsb, centred_high_lsb);
   endtask
@@ -174,7 +193,7 @@ module search_loop #(
     end
   endtask
 
-  task automatic judge();
+  task automatic judge(input bit count_strobes = 1'b1);
     logic       finished;
     logic [5:0] final_code;
     real        residual_mv, bound_mv, margin_mv, range_mv, from_step, centred;
@@ -184,7 +203,7 @@ module search_loop #(
       fail($sformatf("no done within %0d cycles, offset %0.1f mV", TIMEOUT_CYCLES, offset_mv));
       return;
     end
-    if (strobes != SEARCH_BITS)
+    if (count_strobes && strobes != SEARCH_BITS)
       fail($sformatf("%0d strobes in one search", strobes));
     final_code = code;
     repeat (HOLD_CYCLES) @(posedge clk);
@@ -274,6 +293,63 @@ module search_loop #(
     end
   endtask
 
+  // POWER-DOWN TEST
+  // pd pulses land anywhere in the wait, the search or after done: long ones,
+  // glitches shorter than a cycle, one cycle long, and edges on a strobe. An
+  // unfinished search must start again and end on the ideal code, and a
+  // finished one must keep its code.
+  task automatic powerdown_test(input int count);
+    int         kind, run_ps, length_ps;
+    logic       was_done;
+    logic [5:0] held_code;
+    for (int index = 0; index < count; index++) begin
+      rst_n = 1'b0;
+      offset_mv = (real'($unsigned($random(seed)) % 901) - 450.0) / 10.0;
+      comparator_mv = (real'($unsigned($random(seed)) % 21) - 10.0) / 10.0;
+      lsb_mv = 1.5;
+      #1 settle();
+      strobes = 0;
+      repeat (2) @(posedge clk);
+      release_reset();
+
+      kind = index % 4;
+      if (kind == 3) begin
+        repeat (1 + $unsigned($random(seed)) % SEARCH_BITS) @(posedge strobe);
+        if (index % 8 == 7) @(negedge strobe);
+      end else begin
+        run_ps = $unsigned($random(seed)) % ((SEARCH_CYCLES + 8) * 10000);
+        #(run_ps);
+      end
+      was_done = done;
+      held_code = code;
+      pd = 1'b1;
+      pd_rose = $realtime;
+      powerdowns++;
+      case (kind)
+        0:       length_ps = (2 + $unsigned($random(seed)) % 200) * 10000 + $unsigned($random(seed)) % 10000;
+        1:       length_ps = 1 + $unsigned($random(seed)) % 9999;
+        2:       length_ps = 10000;
+        default: length_ps = 1 + $unsigned($random(seed)) % 30000;
+      endcase
+      #(length_ps);
+      pd = 1'b0;
+      pd_fell = $realtime;
+      strobes = 0;
+
+      if (was_done) begin
+        repeat (WAIT_CYCLES + 4 * SEARCH_BITS + HOLD_CYCLES) @(posedge clk);
+        if (code !== held_code || done !== 1'b1 || strobes != 0)
+          fail($sformatf("power-down %0d after done: code %0d became %0d, done=%b, %0d strobes",
+                         index, held_code, code, done, strobes));
+      end else begin
+        // A search whose last decision came before pd rose may finish in the
+        // cycle before it parks, and then keeps its code.
+        @(posedge clk);
+        #1 judge(done !== 1'b1);
+      end
+    end
+  endtask
+
 endmodule
 
 
@@ -297,10 +373,12 @@ module logic_bench;
         for (int step = -500; step <= 500; step++)
           short_loop.search_at(step / 10.0, lsbs[l], comparators[c]);
     short_loop.reset_test(400);
+    short_loop.powerdown_test(400);
 
     for (int step = -500; step <= 500; step++)
       full_loop.search_at(step / 10.0, 1.50, 0.0);
     full_loop.reset_test(40);
+    full_loop.powerdown_test(80);
 
     // ACCOUNT
     short_loop.account($sformatf("wait of %0d cycles", SHORT_WAIT));
@@ -315,6 +393,7 @@ module logic_bench;
               ? short_loop.settled_within_ps : full_loop.settled_within_ps) / 1000.0);
     $display("unknown_outputs = %0d", short_loop.unknowns + full_loop.unknowns);
     $display("searches = %0d", short_loop.searches + full_loop.searches);
+    $display("powerdowns = %0d", short_loop.powerdowns + full_loop.powerdowns);
     $display("failures = %0d", short_loop.failures + full_loop.failures);
     $finish;
   end

@@ -3,7 +3,7 @@
 # The function bench runs the full settling wait from power-up. The trim bench
 # starts from the settled operating point and takes a short wait.
 
-COSIM_SOURCES := rtl/offset_search_cosim.sv rtl/offset_search.sv
+COSIM_SOURCES := rtl/offset_search_cosim.sv rtl/offset_search.sv benches/clock_gate_model.sv
 SHORT_WAIT := 16
 
 .PHONY: cosim

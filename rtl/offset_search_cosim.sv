@@ -4,13 +4,14 @@
 module offset_search_cosim #(
   parameter int WAIT_CYCLES = 256
 ) (
-  input  wire [2:0] digital_in,   // {rst_n, decision, clk}
+  input  wire [3:0] digital_in,   // {pd, rst_n, decision, clk}
   output wire [7:0] digital_out   // {done, strobe, code[5:0]}
 );
 
   offset_search #(.WAIT_CYCLES(WAIT_CYCLES)) search (
     .clk      (digital_in[0]),
     .rst_n    (digital_in[2]),
+    .pd       (digital_in[3]),
     .decision (digital_in[1]),
     .code     (digital_out[5:0]),
     .strobe   (digital_out[6]),
