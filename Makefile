@@ -100,7 +100,7 @@ JOBS ?= 8
 RECORD = signoff sim -j $(JOBS) --out build/records/$@
 CROSSED := ss_cold_high,ff_hot_low,tt_passives_slow,tt_passives_fast,ss_passives_fast,ff_passives_slow
 RECORDS := crossed crossed-eye mismatch settling trim-second-draw startup-second-draw dac-settling comparator-offset \
-	schematic schematic-trim schematic-function
+	operating-point schematic schematic-trim schematic-function
 
 .PHONY: $(RECORDS)
 records: $(RECORDS)
@@ -129,6 +129,12 @@ dac-settling: all
 
 comparator-offset: all
 	$(RECORD) benches/design.toml comparator_offset --corner ss_cold --samples 40
+
+# Draws 4 and 5 of 40 seeds, which no other bench uses.
+CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+operating-point: all
+	$(RECORD)/seed4 benches/design.toml operating_point --corner $(CORNERS) --samples 40 --seed 4
+	$(RECORD)/seed5 benches/design.toml operating_point --corner $(CORNERS) --samples 40 --seed 5
 
 # The same rows with every block on its schematic, for the README's comparison.
 schematic: all
