@@ -6,9 +6,11 @@ set nmos_width 10.0
 set nmos_length 0.13
 set nmos_fingers 10
 set rd_width 10.0
-set rd_length 2.5
+set rd_length 2.35
 set rf_width 5.0
 set rf_length 4.0
+set switch_width 10.0
+set switch_fingers 50
 
 # in and fb meet the detector's col bar at x = 0 over this span
 set edge_low -3.2
@@ -140,10 +142,60 @@ rect m3 [expr {$rfx + $rf_head_end - 0.4}] [expr {$rf_out - 0.2}] [expr {$out_x 
 rect m3 $out_x $out_high [expr {$out_x + 0.4}] [expr {$rf_out + 0.2}]
 # vss: sources and the guard ring apron
 rect m3 $nmos_left $apron_low $right_edge $vss_high
-# vdd: RD's upper head
-rect m3 $rd_left [expr {$rd_vdd - 0.3}] $right_edge [expr {$rd_vdd + 0.3}]
+# switched: RD's upper head, then up to the switch's drains
+rect m3 $rd_left [expr {$rd_vdd - 0.3}] $rd_right [expr {$rd_vdd + 0.3}]
 # fb: RF's lower head to the edge on metal4
 rect m4 0 [expr {$rf_fb - 0.2}] [expr {$rfx - $rf_head_end + 0.4}] [expr {$rf_fb + 0.2}]
+
+# SWITCH
+# The PMOS header above RF and RD, drains on the lower strap towards RD and
+# sources on the upper one, with its n-well ring tied to vdd on the right.
+set switch_half_x [expr {$switch_fingers * $pitch / 2.0}]
+set switch_half_y [expr {$switch_width / 2.0 + 0.77}]
+set switch_strip_end [expr {$switch_width / 2.0 - 0.135}]
+set sx [expr {0.6 + $switch_half_x + 0.69}]
+set top_of_below [expr {max($rfy + [head_y $rf_length], $rd_vdd + 0.3)}]
+set sy [expr {$top_of_below + 0.8 + $switch_half_y}]
+place sg13g2::sg13_lv_pmos switch $sx $sy w $switch_width l $nmos_length nf $switch_fingers guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
+
+set drain_low [expr {$sy - $switch_strip_end + 0.3}]
+set drain_high [expr {$sy - 0.6}]
+set source_low [expr {$sy + 0.6}]
+set source_high [expr {$sy + $switch_strip_end - 0.3}]
+for {set k 0} {$k <= $switch_fingers} {incr k} {
+    set x [expr {$sx + ($k - $switch_fingers / 2.0) * $pitch}]
+    if {$k % 2 == 0} {
+        via2_on [expr {$x - 0.1}] [expr {$source_low + 0.1}] [expr {$x + 0.1}] [expr {$source_high - 0.1}]
+    } else {
+        via2_on [expr {$x - 0.1}] [expr {$drain_low + 0.1}] [expr {$x + 0.1}] [expr {$drain_high - 0.1}]
+    }
+}
+set switch_left [expr {$sx - $switch_half_x - 0.2}]
+set switch_right [expr {$sx + $switch_half_x + 0.69 + 0.3}]
+rect m3 $switch_left $drain_low $switch_right $drain_high
+rect m3 $rd_left [expr {$rd_vdd - 0.3}] $rd_right $drain_low
+
+set switch_ring_x [expr {$switch_half_x + 0.43}]
+set switch_apron_x1 [expr {$sx + $switch_ring_x}]
+set switch_apron_x2 [expr {$switch_apron_x1 + 0.9}]
+set switch_apron_low [expr {$sy + 1.0}]
+set switch_apron_high [expr {$sy + $switch_width / 2.0 + 0.51 + 0.16}]
+rect m1 $switch_apron_x1 $switch_apron_low $switch_apron_x2 $switch_apron_high
+rect m2 [expr {$switch_apron_x1 + 0.1}] $switch_apron_low $switch_apron_x2 $switch_apron_high
+rect via1 [expr {$switch_apron_x1 + 0.25}] [expr {$sy + 3.0}] [expr {$switch_apron_x2 - 0.1}] [expr {$switch_apron_high - 0.2}]
+rect via2 [expr {$switch_apron_x1 + 0.25}] [expr {$switch_apron_low + 0.1}] [expr {$switch_apron_x2 - 0.1}] [expr {$sy + 2.8}]
+set vdd_edge [expr {max($switch_apron_x2, $right_edge)}]
+rect m3 $switch_left $source_low $vdd_edge $switch_apron_high
+
+# pd: one via at the left end of the upper gate bar, then metal2 over the
+# guard ring to a pad at the edge
+set pd_y [expr {$sy + $switch_width / 2.0 + 0.22}]
+set switch_gate_end [expr {$sx - $switch_half_x}]
+rect m1 $switch_gate_end [expr {$pd_y - 0.105}] [expr {$switch_gate_end + 0.3}] [expr {$pd_y + 0.105}]
+rect via1 $switch_gate_end [expr {$pd_y - 0.1}] [expr {$switch_gate_end + 0.3}] [expr {$pd_y + 0.1}]
+rect m2 0 [expr {$pd_y - 0.1}] [expr {$switch_gate_end + 0.3}] [expr {$pd_y + 0.1}]
+rect via2 0 [expr {$pd_y - 0.2}] 0.4 [expr {$pd_y + 0.2}]
+rect m3 0 [expr {$pd_y - 0.2}] 0.4 [expr {$pd_y + 0.2}]
 
 if {$in_y < $edge_low || $rf_fb > $edge_high} {
     error "in or fb leaves the span of the detector's col bar"
@@ -157,7 +209,8 @@ proc port_label {name layer x y} {
 port_label in m4 0.2 $in_y
 port_label fb m4 0.2 $rf_fb
 port_label out m3 [expr {$nmos_right - 0.3}] [expr {($out_low + $out_high) / 2.0}]
-port_label vdd m3 [expr {$right_edge - 0.3}] $rd_vdd
+port_label vdd m3 [expr {$vdd_edge - 0.3}] [expr {($source_low + $source_high) / 2.0}]
+port_label pd m3 0.2 $pd_y
 port_label vss m3 [expr {$right_edge - 0.3}] [expr {$vss_high - 0.5}]
 
 select top cell
