@@ -24,6 +24,9 @@ export SETUP_SLACK_MARGIN = 0.1
 # The kit's Liberty allows a fanout of 8, on the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# The free clock keeps toggling the tree in power-down, and the smallest
+# buffer drives these few sinks at 100 MHz with a third less power than buf_4.
+export CTS_BUF_LIST = sg13g2_buf_1
 
 # The port delays follow the built tree, so timing repair runs after the SDC
 # is read again (post_cts.tcl), which finds it under a name of our own.
