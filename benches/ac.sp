@@ -10,7 +10,7 @@ xdetector inp inn col rep 0 detector
 * The TIA has a supply branch of its own, so that its device current can be
 * read from terminals, since the extracted core renumbers its devices.
 vtia vdd vdd_tia dc 0
-xtia vdd_tia 0 col tout feedback pd tia
+xtia vdd_tia 0 col tout feedback pd tap tia
 vdetector feedback col dc 0
 xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd baseband
 iin 0 col dc 0 ac 1

@@ -11,7 +11,7 @@ rsupply supply vdd 0.2
 * probe in the TIA loop that reads the detector current, because the drawn
 * detector's units carry no names to probe.
 xdetector inp inn col rep 0 detector
-xtia vdd 0 col tout feedback pd tia
+xtia vdd 0 col tout feedback pd tap tia
 vdetector feedback col dc 0
 xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd baseband
 cloadp outp 0 50f

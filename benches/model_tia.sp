@@ -7,7 +7,7 @@ Vilrect model, TIA: transimpedance and closed-loop pole, detector as source, nex
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 xdetector inp inn col rep 0 detector
-xtia vdd 0 col tout feedback pd tia
+xtia vdd 0 col tout feedback pd tap tia
 vdetector feedback col dc 0
 xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd baseband
 iin 0 col dc 0 ac 1

@@ -9,7 +9,7 @@ Vilrect bias start-up on a supply ramp
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.2
 xdetector inp inn col rep 0 detector
-xtia vdd 0 col tout feedback pd tia
+xtia vdd 0 col tout feedback pd tap tia
 xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd baseband
 vdetector feedback col dc 0
 venvelope envelope 0 dc 0

@@ -2,7 +2,7 @@ TIA transimpedance and bandwidth with fb tied to in
 * The current source stands for the detector, which draws 2 Ic0 from the
 * collector node. The output carries the converter's input capacitance.
 vsupply vdd 0 {vdd}
-xtia vdd 0 in out in pd tia
+xtia vdd 0 in out in pd tap tia
 rpd pd 0 1k
 idetector in 0 dc 1m ac 1
 cnext out 0 150f

@@ -2,7 +2,7 @@
 
 .subckt vilrect vdd vss inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd
 xdetector inp inn col rep vss detector
-xtia vdd vss col tout col pd tia
+xtia vdd vss col tout col pd tap tia
 xbaseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd baseband
 .ends
 
