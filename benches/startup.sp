@@ -10,7 +10,7 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.2
 xdetector inp inn col rep 0 detector
 xtia vdd 0 col tout feedback pd tap tia
-xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd baseband
+xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd tap baseband
 vdetector feedback col dc 0
 venvelope envelope 0 dc 0
 cloadp outp 0 50f

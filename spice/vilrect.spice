@@ -3,13 +3,13 @@
 .subckt vilrect vdd vss inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd
 xdetector inp inn col rep vss detector
 xtia vdd vss col tout col pd tap tia
-xbaseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd baseband
+xbaseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd tap baseband
 .ends
 
-* Everything behind the TIA output. Benches that break the TIA loop or drive
+* Everything behind the TIA output and its tap. Benches that break the TIA loop or drive
 * the collector node instantiate the detector and TIA beside it.
-.subckt baseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd
-xlowpass tout ref vss lowpass
+.subckt baseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd tap
+xlowpass tout ref tap outn vss lowpass
 xconverter vdd vss tout ref nbias outp outn converter
 xtrim vdd vss nbias code5 code4 code3 code2 code1 code0 done outp outn trim_dac
 xcomparator vdd vss nbias outp outn strobe decision comparator
@@ -18,6 +18,7 @@ xbias vdd vss nbias pbias rep vbias bias
 * ESTIMATED WIRE LOADS
 cwire_tout tout vss 8f
 cwire_ref ref vss 4f
+cwire_tap tap vss 8f
 cwire_outp outp vss 10f
 cwire_outn outn vss 10f
 cwire_rep rep vss 6f
