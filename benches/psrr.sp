@@ -1,0 +1,103 @@
+Vilrect supply ripple to the differential output
+.include $ROOT/spice/vilrect.spice
+.include $ROOT/benches/balun.inc
+
+* The top level's operating point needs the collector current of the top
+* carrier level, so the bench builds the IP from its three parts as the ac
+* bench does, and feeds that current into the collector node.
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply vdd 0.2
+xdetector inp inn col rep 0 detector
+xtia vdd 0 col tout feedback pd tap tia
+vdetector feedback col dc 0
+xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd tap baseband
+iin 0 col dc 0
+venvelope envelope 0 dc 0
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+* CODE 32, SEARCH DONE, STROBE LOW, POWERED UP
+vhigh high 0 {vdd}
+rcode5 high code5 1k
+rcode4 code4 0 1k
+rcode3 code3 0 1k
+rcode2 code2 0 1k
+rcode1 code1 0 1k
+rcode0 code0 0 1k
+rdone high done 1k
+rstrobe strobe 0 1k
+rpd pd 0 1k
+cdecision decision 0 5f
+
+.option num_threads=1
+.control
+save v(outp) v(outn) v(vdd) v(tout) v(xbaseband.ref) i(vdetector)
+
+* The balun's carrier sources carry AC of their own, for other benches.
+alter vacp acmag=0
+alter vacn acmag=0
+
+* NO CARRIER
+op
+let detector_ma = i(vdetector)*1000
+echo "detector_ma = $&detector_ma"
+* At the 40 mV level the detector draws about 4.1 Ic0 in place of 2 Ic0, as in the ac bench.
+let extra = -1.05*i(vdetector)
+set extra = "$&extra"
+ac dec 40 1e6 1e9
+let response = (v(outp) - v(outn))/v(vdd)
+let tia_share = v(tout)/v(vdd)
+let reference_share = v(xbaseband.ref)/v(vdd)
+wrdata psrr_no_carrier.txt response
+let response_db = db(response)
+let worst_no_carrier_db = vecmax(response_db)
+let index = 0
+let worst_index = -1
+while index < length(response_db)
+  if response_db[index] >= worst_no_carrier_db
+    let worst_index = index
+  end
+  let index = index + 1
+end
+let worst_no_carrier_mhz = frequency[worst_index]/1e6
+let tia_share_low = mag(tia_share[0])
+let reference_share_low = mag(reference_share[0])
+echo "worst_no_carrier_db = $&worst_no_carrier_db"
+echo "worst_no_carrier_mhz = $&worst_no_carrier_mhz"
+echo "tia_share_no_carrier = $&tia_share_low"
+set no_carrier_db = "$&worst_no_carrier_db"
+set no_carrier_mhz = "$&worst_no_carrier_mhz"
+
+* TOP LEVEL
+alter iin dc = $extra
+ac dec 40 1e6 1e9
+let response = (v(outp) - v(outn))/v(vdd)
+let tia_share = v(tout)/v(vdd)
+wrdata psrr_top_level.txt response
+let response_db = db(response)
+let worst_top_level_db = vecmax(response_db)
+let index = 0
+let worst_index = -1
+while index < length(response_db)
+  if response_db[index] >= worst_top_level_db
+    let worst_index = index
+  end
+  let index = index + 1
+end
+let worst_top_level_mhz = frequency[worst_index]/1e6
+let tia_share_low = mag(tia_share[0])
+echo "worst_top_level_db = $&worst_top_level_db"
+echo "worst_top_level_mhz = $&worst_top_level_mhz"
+echo "tia_share_top_level = $&tia_share_low"
+
+* WORSE OF THE TWO
+let psrr_db = $no_carrier_db
+let worst_mhz = $no_carrier_mhz
+if worst_top_level_db > psrr_db
+  let psrr_db = worst_top_level_db
+  let worst_mhz = worst_top_level_mhz
+end
+echo "psrr_db = $&psrr_db"
+echo "worst_mhz = $&worst_mhz"
+.endc
+.end
