@@ -31,9 +31,9 @@ cdecision decision 0 5f
 
 .option num_threads=1
 .control
-save v(outp) v(outn) v(vdd) v(tout) v(xbaseband.ref) i(vdetector)
+save v(outp) v(outn) v(vdd) v(tout) i(vdetector)
 
-* The balun's carrier sources carry AC of their own, for other benches.
+* The balun's carrier sources carry an AC magnitude for the carrier benches.
 alter vacp acmag=0
 alter vacn acmag=0
 
@@ -44,11 +44,11 @@ echo "detector_ma = $&detector_ma"
 * At the 40 mV level the detector draws about 4.1 Ic0 in place of 2 Ic0, as in the ac bench.
 let extra = -1.05*i(vdetector)
 set extra = "$&extra"
+* 40 points a decade from 1 MHz, so point 80 is 100 MHz
 ac dec 40 1e6 1e9
 let response = (v(outp) - v(outn))/v(vdd)
 let tia_share = v(tout)/v(vdd)
-let reference_share = v(xbaseband.ref)/v(vdd)
-wrdata psrr_no_carrier.txt response
+set no_carrier_plot = $curplot
 let response_db = db(response)
 let worst_no_carrier_db = vecmax(response_db)
 let index = 0
@@ -60,12 +60,12 @@ while index < length(response_db)
   let index = index + 1
 end
 let worst_no_carrier_mhz = frequency[worst_index]/1e6
-let tia_share_low = mag(tia_share[0])
-let reference_share_low = mag(reference_share[0])
+let tia_share_100mhz = mag(tia_share[80])
 echo "worst_no_carrier_db = $&worst_no_carrier_db"
 echo "worst_no_carrier_mhz = $&worst_no_carrier_mhz"
-echo "tia_share_no_carrier = $&tia_share_low"
+echo "tia_share_no_carrier = $&tia_share_100mhz"
 set no_carrier_db = "$&worst_no_carrier_db"
+set no_carrier_index = "$&worst_index"
 set no_carrier_mhz = "$&worst_no_carrier_mhz"
 
 * TOP LEVEL
@@ -73,7 +73,8 @@ alter iin dc = $extra
 ac dec 40 1e6 1e9
 let response = (v(outp) - v(outn))/v(vdd)
 let tia_share = v(tout)/v(vdd)
-wrdata psrr_top_level.txt response
+* frequency, real and imaginary parts, no carrier and then top level
+wrdata psrr_response.txt {$no_carrier_plot}.response response
 let response_db = db(response)
 let worst_top_level_db = vecmax(response_db)
 let index = 0
@@ -85,19 +86,23 @@ while index < length(response_db)
   let index = index + 1
 end
 let worst_top_level_mhz = frequency[worst_index]/1e6
-let tia_share_low = mag(tia_share[0])
+let tia_share_100mhz = mag(tia_share[80])
 echo "worst_top_level_db = $&worst_top_level_db"
 echo "worst_top_level_mhz = $&worst_top_level_mhz"
-echo "tia_share_top_level = $&tia_share_low"
+echo "tia_share_top_level = $&tia_share_100mhz"
 
 * WORSE OF THE TWO
+* A response with no finite point leaves its index at -1, and then the row
+* gets no figure.
 let psrr_db = $no_carrier_db
 let worst_mhz = $no_carrier_mhz
 if worst_top_level_db > psrr_db
   let psrr_db = worst_top_level_db
   let worst_mhz = worst_top_level_mhz
 end
-echo "psrr_db = $&psrr_db"
-echo "worst_mhz = $&worst_mhz"
+if $no_carrier_index >= 0 & worst_index >= 0
+  echo "psrr_db = $&psrr_db"
+  echo "worst_mhz = $&worst_mhz"
+end
 .endc
 .end
