@@ -8,7 +8,8 @@ set nmos_fingers 10
 set rd_width 10.0
 set rd_length 2.35
 set rf_width 5.0
-set rf_length 4.0
+set rf1_length 2.25
+set rf2_length 1.48
 set switch_width 10.0
 set switch_fingers 50
 
@@ -115,21 +116,31 @@ set rd_vdd [expr {$rdy + [head_y $rd_length]}]
 via2_on $rd_left [expr {$rd_out - 0.1}] $rd_right [expr {$rd_out + 0.1}]
 via2_on $rd_left [expr {$rd_vdd - 0.1}] $rd_right [expr {$rd_vdd + 0.1}]
 
-# RF above the NMOS, its lower head on fb and its upper head on out. The
-# heads get no metal2 from the generator, only a via stack at one end.
+# RF above the NMOS in two parts: RF2 with its lower head on fb, then RF1
+# with its upper head on out. Their inner heads meet on metal1 as the tap.
+# The heads get no metal2 from the generator, only a via stack at one end.
 set rfx $mx
-set rfy [expr {$my + $nmos_half_y + 0.6 + [head_y $rf_length] + 0.37}]
-place sg13g2::rppd rf $rfx $rfy w $rf_width l $rf_length bar 0 guard 0 vias 0
-set rf_left [expr {$rfx - $rf_width / 2.0 + 0.1}]
-set rf_right [expr {$rfx + $rf_width / 2.0 - 0.1}]
-set rf_fb [expr {$rfy - [head_y $rf_length]}]
-set rf_out [expr {$rfy + [head_y $rf_length]}]
 set rf_head_end [expr {$rf_width / 2.0 - 0.02}]
+set rf2y [expr {$my + $nmos_half_y + 0.6 + [head_y $rf2_length] + 0.37}]
+place sg13g2::rppd rf2 $rfx $rf2y w $rf_width l $rf2_length bar 0 guard 0 vias 0
+set rf_fb [expr {$rf2y - [head_y $rf2_length]}]
+set rf2_tap [expr {$rf2y + [head_y $rf2_length]}]
+set rf1y [expr {$rf2_tap + 1.2 + [head_y $rf1_length]}]
+place sg13g2::rppd rf1 $rfx $rf1y w $rf_width l $rf1_length bar 0 guard 0 vias 0
+set rf1_tap [expr {$rf1y - [head_y $rf1_length]}]
+set rf_out [expr {$rf1y + [head_y $rf1_length]}]
+set rf_top [expr {$rf1y + [head_y $rf1_length]}]
+set tap_y [expr {($rf2_tap + $rf1_tap) / 2.0}]
 foreach layer {via1 via2 via3} {
     rect $layer [expr {$rfx - $rf_head_end}] [expr {$rf_fb - 0.2}] [expr {$rfx - $rf_head_end + 0.4}] [expr {$rf_fb + 0.2}]
 }
 foreach layer {via1 via2} {
     rect $layer [expr {$rfx + $rf_head_end - 0.4}] [expr {$rf_out - 0.2}] [expr {$rfx + $rf_head_end}] [expr {$rf_out + 0.2}]
+}
+# tap: both inner heads on one metal1 bar, then up to metal4 at its left end
+rect m1 [expr {$rfx - $rf_head_end}] [expr {$rf2_tap - 0.2}] [expr {$rfx - $rf_head_end + 0.4}] [expr {$rf1_tap + 0.2}]
+foreach layer {via1 via2 via3} {
+    rect $layer [expr {$rfx - $rf_head_end}] [expr {$tap_y - 0.2}] [expr {$rfx - $rf_head_end + 0.4}] [expr {$tap_y + 0.2}]
 }
 
 # NETS
@@ -144,8 +155,9 @@ rect m3 $out_x $out_high [expr {$out_x + 0.4}] [expr {$rf_out + 0.2}]
 rect m3 $nmos_left $apron_low $right_edge $vss_high
 # switched: RD's upper head, then up to the switch's drains
 rect m3 $rd_left [expr {$rd_vdd - 0.3}] $rd_right [expr {$rd_vdd + 0.3}]
-# fb: RF's lower head to the edge on metal4
+# fb: RF2's lower head to the edge on metal4, and the tap above it
 rect m4 0 [expr {$rf_fb - 0.2}] [expr {$rfx - $rf_head_end + 0.4}] [expr {$rf_fb + 0.2}]
+rect m4 0 [expr {$tap_y - 0.2}] [expr {$rfx - $rf_head_end + 0.4}] [expr {$tap_y + 0.2}]
 
 # SWITCH
 # The PMOS header above RF and RD, drains on the lower strap towards RD and
@@ -154,7 +166,7 @@ set switch_half_x [expr {$switch_fingers * $pitch / 2.0}]
 set switch_half_y [expr {$switch_width / 2.0 + 0.77}]
 set switch_strip_end [expr {$switch_width / 2.0 - 0.135}]
 set sx [expr {0.6 + $switch_half_x + 0.69}]
-set top_of_below [expr {max($rfy + [head_y $rf_length], $rd_vdd + 0.3)}]
+set top_of_below [expr {max($rf_top, $rd_vdd + 0.3)}]
 set sy [expr {$top_of_below + 0.8 + $switch_half_y}]
 place sg13g2::sg13_lv_pmos switch $sx $sy w $switch_width l $nmos_length nf $switch_fingers guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
 
@@ -208,6 +220,7 @@ proc port_label {name layer x y} {
 }
 port_label in m4 0.2 $in_y
 port_label fb m4 0.2 $rf_fb
+port_label tap m4 0.2 $tap_y
 port_label out m3 [expr {$nmos_right - 0.3}] [expr {($out_low + $out_high) / 2.0}]
 port_label vdd m3 [expr {$vdd_edge - 0.3}] [expr {($source_low + $source_high) / 2.0}]
 port_label pd m3 0.2 $pd_y
