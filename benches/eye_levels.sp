@@ -8,7 +8,7 @@ vsym sym 0 dc 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(tout) v(xbaseband.ref) v(inp) v(inn) i(vtap) v(vbias) i(vdetector)
+save v(outp) v(outn) v(tout) v(tap) v(xbaseband.ref) v(inp) v(inn) i(vtap) v(vbias) i(vdetector)
 
 * NO-CARRIER POINT
 op
@@ -99,8 +99,9 @@ echo "base_level_error_pct = $&level_error_pct"
 
 * STEPS OF THE STAIRCASE
 * The reference creeps up the staircase with its 16 ns time constant, where
-* in the eye it holds the data mean. Each output step is therefore scaled by
-* the TIA output step over the converter input step.
+* in the eye its capacitor holds the data mean against the TIA's tap. Each
+* output step is therefore scaled by the step of the TIA output less its tap
+* over the converter input step.
 let vout = v(outp) - v(outn)
 meas tran tout0 avg v(tout) from=0.9n to=1.5n
 meas tran tout1 avg v(tout) from=2.4n to=3n
@@ -110,6 +111,10 @@ meas tran ref0 avg v(xbaseband.ref) from=0.9n to=1.5n
 meas tran ref1 avg v(xbaseband.ref) from=2.4n to=3n
 meas tran ref2 avg v(xbaseband.ref) from=3.9n to=4.5n
 meas tran ref3 avg v(xbaseband.ref) from=5.4n to=6n
+meas tran tia_tap0 avg v(tap) from=0.9n to=1.5n
+meas tran tia_tap1 avg v(tap) from=2.4n to=3n
+meas tran tia_tap2 avg v(tap) from=3.9n to=4.5n
+meas tran tia_tap3 avg v(tap) from=5.4n to=6n
 meas tran out0 avg vout from=0.9n to=1.5n
 meas tran out1 avg vout from=2.4n to=3n
 meas tran out2 avg vout from=3.9n to=4.5n
@@ -118,9 +123,9 @@ meas tran tap0 avg i(vtap) from=0.9n to=1.5n
 meas tran tap1 avg i(vtap) from=2.4n to=3n
 meas tran tap2 avg i(vtap) from=3.9n to=4.5n
 meas tran tap3 avg i(vtap) from=5.4n to=6n
-let stair_step_01_mv = 1000*(out1 - out0)*(tout1 - tout0)/((tout1 - tout0) - (ref1 - ref0))
-let stair_step_12_mv = 1000*(out2 - out1)*(tout2 - tout1)/((tout2 - tout1) - (ref2 - ref1))
-let stair_step_23_mv = 1000*(out3 - out2)*(tout3 - tout2)/((tout3 - tout2) - (ref3 - ref2))
+let stair_step_01_mv = 1000*(out1 - out0)*((tout1 - tout0) - (tia_tap1 - tia_tap0))/((tout1 - tout0) - (ref1 - ref0))
+let stair_step_12_mv = 1000*(out2 - out1)*((tout2 - tout1) - (tia_tap2 - tia_tap1))/((tout2 - tout1) - (ref2 - ref1))
+let stair_step_23_mv = 1000*(out3 - out2)*((tout3 - tout2) - (tia_tap3 - tia_tap2))/((tout3 - tout2) - (ref3 - ref2))
 let stair_step_min_mv = min(min(stair_step_01_mv, stair_step_12_mv), stair_step_23_mv)
 let tia_step_min_mv = 1000*min(min(tout1 - tout0, tout2 - tout1), tout3 - tout2)
 echo "stair_step_01_mv = $&stair_step_01_mv"

@@ -30,7 +30,7 @@ cdecision decision 0 5f
 
 .option num_threads=1
 .control
-save v(col) v(tout) v(xbaseband.ref) v(outp) v(outn) i(vdetector)
+save v(col) v(tout) v(tap) v(xbaseband.ref) v(outp) v(outn) i(vdetector)
 op
 let ic0_ua = i(vdetector)/2*1e6
 let collector_v = v(col)
@@ -41,12 +41,14 @@ echo "tout_v = $&tout_v"
 
 * LARGE SIGNAL
 * The detector draws up to 0.61 mA more at the top level (ff_cold).
+* The converter sees the TIA output less its tap, to which the low-pass
+* returns, so the model's TIA is that difference.
 dc iin 0 -1m -10u
-wrdata tia_dc.txt v(tout)
+wrdata tia_dc.txt v(tout)-v(tap)
 
 * Z_T above the low-pass corner, where the low-pass loads the output as in a staircase
 ac dec 40 1e7 100e9
-let zt = db(v(tout))
+let zt = db(v(tout) - v(tap))
 meas ac zt_db find zt at=300e6
 let limit = zt_db - 3
 meas ac pole when zt=limit fall=1

@@ -8,7 +8,7 @@ vsym sym 0 dc 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(tout) v(xbaseband.ref) v(inp) v(inn)
+save v(outp) v(outn) v(tout) v(tap) v(xbaseband.ref) v(inp) v(inn)
 
 * SOURCE AMPLITUDES
 * The model is given the levels that the bases see in this run, so one pass
@@ -55,7 +55,8 @@ echo "base_level_3_mv = $&base_level_3_mv"
 
 * STEPS
 * The reference creeps up the staircase, so each output step is scaled by
-* the TIA output step over the converter input step, as in the eye bench.
+* the step of the TIA output less its tap over the converter input step, as
+* in the eye bench.
 meas tran tout0 avg v(tout) from=0.4n to=0.75n
 meas tran tout1 avg v(tout) from=1.15n to=1.5n
 meas tran tout2 avg v(tout) from=1.9n to=2.25n
@@ -64,13 +65,17 @@ meas tran ref0 avg v(xbaseband.ref) from=0.4n to=0.75n
 meas tran ref1 avg v(xbaseband.ref) from=1.15n to=1.5n
 meas tran ref2 avg v(xbaseband.ref) from=1.9n to=2.25n
 meas tran ref3 avg v(xbaseband.ref) from=2.65n to=3n
+meas tran tia_tap0 avg v(tap) from=0.4n to=0.75n
+meas tran tia_tap1 avg v(tap) from=1.15n to=1.5n
+meas tran tia_tap2 avg v(tap) from=1.9n to=2.25n
+meas tran tia_tap3 avg v(tap) from=2.65n to=3n
 meas tran out0 avg vout from=0.4n to=0.75n
 meas tran out1 avg vout from=1.15n to=1.5n
 meas tran out2 avg vout from=1.9n to=2.25n
 meas tran out3 avg vout from=2.65n to=3n
-let stair_step_01_mv = 1000*(out1 - out0)*(tout1 - tout0)/((tout1 - tout0) - (ref1 - ref0))
-let stair_step_12_mv = 1000*(out2 - out1)*(tout2 - tout1)/((tout2 - tout1) - (ref2 - ref1))
-let stair_step_23_mv = 1000*(out3 - out2)*(tout3 - tout2)/((tout3 - tout2) - (ref3 - ref2))
+let stair_step_01_mv = 1000*(out1 - out0)*((tout1 - tout0) - (tia_tap1 - tia_tap0))/((tout1 - tout0) - (ref1 - ref0))
+let stair_step_12_mv = 1000*(out2 - out1)*((tout2 - tout1) - (tia_tap2 - tia_tap1))/((tout2 - tout1) - (ref2 - ref1))
+let stair_step_23_mv = 1000*(out3 - out2)*((tout3 - tout2) - (tia_tap3 - tia_tap2))/((tout3 - tout2) - (ref3 - ref2))
 let stair_step_min_mv = min(min(stair_step_01_mv, stair_step_12_mv), stair_step_23_mv)
 echo "stair_step_01_mv = $&stair_step_01_mv"
 echo "stair_step_12_mv = $&stair_step_12_mv"

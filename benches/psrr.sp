@@ -4,7 +4,10 @@ Vilrect supply ripple to the differential output
 
 * The top level's operating point needs the collector current of the top
 * carrier level, so the bench builds the IP from its three parts as the ac
-* bench does, and feeds that current into the collector node.
+* bench does, and feeds that current into the collector node. psrr.py
+* measures it at the corner first.
+.include psrr_top_level.inc
+vtop_extra top_extra 0 {top_extra}
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 0.2
 xdetector inp inn col rep 0 detector
@@ -31,7 +34,7 @@ cdecision decision 0 5f
 
 .option num_threads=1
 .control
-save v(outp) v(outn) v(vdd) v(tout) i(vdetector)
+save v(outp) v(outn) v(vdd) v(tout) i(vdetector) v(top_extra)
 
 * The balun's carrier sources carry an AC magnitude for the carrier benches.
 alter vacp acmag=0
@@ -41,8 +44,8 @@ alter vacn acmag=0
 op
 let detector_ma = i(vdetector)*1000
 echo "detector_ma = $&detector_ma"
-* At the 40 mV level the detector draws about 4.1 Ic0 in place of 2 Ic0, as in the ac bench.
-let extra = -1.05*i(vdetector)
+* iin draws the extra current out of the collector node, as the detector does.
+let extra = -v(top_extra)
 set extra = "$&extra"
 * 40 points a decade from 1 MHz, so point 80 is 100 MHz
 ac dec 40 1e6 1e9
