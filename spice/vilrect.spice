@@ -9,7 +9,7 @@ xbaseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 d
 * Everything behind the TIA output and its tap. Benches that break the TIA loop or drive
 * the collector node instantiate the detector and TIA beside it.
 .subckt baseband vdd vss tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd tap
-xlowpass tout ref tap outn vss lowpass
+xlowpass tout ref tap outn vdd vss lowpass
 xconverter vdd vss tout ref nbias outp outn converter
 xtrim vdd vss nbias code5 code4 code3 code2 code1 code0 done outp outn trim_dac
 xcomparator vdd vss nbias outp outn strobe decision comparator

@@ -15,7 +15,8 @@ C {iopin.sym} -200 -100 0 0 {name=p1 lab=in}
 C {iopin.sym} -200 -60 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 -20 0 0 {name=p3 lab=return}
 C {iopin.sym} -200 20 0 0 {name=p5 lab=outn}
-C {iopin.sym} -200 60 0 0 {name=p4 lab=vss}
+C {iopin.sym} -200 60 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -200 100 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/rhigh.sym} 40 -60 0 0 {name=R1 w=2e-6 l=2.77e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 -90 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 40 -30 0 0 {name=l2 sig_type=std_logic lab=out}
@@ -25,3 +26,8 @@ C {lab_pin.sym} 160 -30 0 0 {name=l4 sig_type=std_logic lab=return}
 C {sg13g2_pr/cap_cmim.sym} 300 -60 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -90 0 0 {name=l5 sig_type=std_logic lab=return}
 C {lab_pin.sym} 300 -30 0 0 {name=l6 sig_type=std_logic lab=outn}
+T {20 fF to vdd adds the share of supply ripple that the tap loses against the
+TIA output at 1 GHz, where the top level leaves the TIA device little current} 360 80 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 440 -60 0 0 {name=C3 model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 440 -90 0 0 {name=l7 sig_type=std_logic lab=return}
+C {lab_pin.sym} 440 -30 0 0 {name=l8 sig_type=std_logic lab=vdd}
