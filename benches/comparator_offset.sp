@@ -15,7 +15,8 @@ rsupply supply vdd 0.2
 * The bypass capacitor and reltol=1e-4 let them finish.
 csupply vdd 0 100p
 xcomparator vdd 0 nbias inp inn strobe decision comparator
-xbias vdd 0 nbias pbias rep vbias bias
+xbias vdd 0 nbias pbias rep vbias pd bias
+rpd pd 0 1k
 * The replica units are left out, since they stalled on some draws, and
 * nbias does not depend on rep.
 cdecision decision 0 5f

@@ -10,7 +10,8 @@ vref ref 0 dc {tout_v}
 xconverter vdd 0 sig ref nbias outp outn converter
 xtrim vdd 0 nbias code5 code4 code3 code2 code1 code0 done outp outn trim_dac
 xcomparator vdd 0 nbias outp outn strobe decision comparator
-xbias vdd 0 nbias pbias rep vbias bias
+xbias vdd 0 nbias pbias rep vbias pd bias
+rpd pd 0 1k
 irep 0 rep dc 0
 cwire_ref ref 0 4f
 cwire_outp outp 0 10f

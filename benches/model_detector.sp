@@ -8,7 +8,8 @@ Vilrect model, detector: Ic0 and the mean collector current at the four levels t
 * steps through the four levels every 400 ps.
 vsupply vdd 0 {vdd}
 xdetector inp inn col rep 0 detector
-xbias vdd 0 nbias pbias rep vbias bias
+xbias vdd 0 nbias pbias rep vbias pd bias
+rpd pd 0 1k
 vcol col 0 dc {collector_v}
 .param a0=0 a1=0 a2=0 a3=0
 venvelope envelope 0 pwl(0 {a0} 400p {a0} 410p {a1} 800p {a1} 810p {a2} 1200p {a2} 1210p {a3} 1600p {a3})

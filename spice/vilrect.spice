@@ -13,7 +13,7 @@ xlowpass tout ref vss lowpass
 xconverter vdd vss tout ref nbias outp outn converter
 xtrim vdd vss nbias code5 code4 code3 code2 code1 code0 done outp outn trim_dac
 xcomparator vdd vss nbias outp outn strobe decision comparator
-xbias vdd vss nbias pbias rep vbias bias
+xbias vdd vss nbias pbias rep vbias pd bias
 
 * ESTIMATED WIRE LOADS
 cwire_tout tout vss 8f

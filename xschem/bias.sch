@@ -10,6 +10,7 @@ C {opin.sym} -400 80 0 0 {name=p3 lab=nbias}
 C {opin.sym} -400 120 0 0 {name=p4 lab=pbias}
 C {opin.sym} -400 160 0 0 {name=p5 lab=rep}
 C {opin.sym} -400 200 0 0 {name=p6 lab=vbias}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=pd}
 T {CORE} -200 -120 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MCORE1 w=8u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ncore}
@@ -94,7 +95,7 @@ T {pulls su low once the core runs} 420 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1100 0 0 {name=MSTART w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1070 0 0 {name=l63 lab=pg}
 C {lab_pin.sym} 700 1100 2 0 {name=l64 lab=su}
-C {lab_pin.sym} 740 1130 0 0 {name=l65 lab=vss}
+C {lab_pin.sym} 740 1130 0 0 {name=l65 lab=se}
 C {lab_pin.sym} 740 1100 0 0 {name=l66 lab=vss}
 T {pulls pg low while the core is off} 780 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1100 0 0 {name=MREPSTARTPU w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -112,7 +113,7 @@ T {pulls sr low once rep reaches a Vbe} 1500 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MREPSTART w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1070 0 0 {name=l75 lab=g}
 C {lab_pin.sym} 1780 1100 2 0 {name=l76 lab=sr}
-C {lab_pin.sym} 1820 1130 0 0 {name=l77 lab=vss}
+C {lab_pin.sym} 1820 1130 0 0 {name=l77 lab=sre}
 C {lab_pin.sym} 1820 1100 0 0 {name=l78 lab=vss}
 T {pulls g low while rep is low, also charges the filter fast} 1860 1040 0 0 0.15 0.15 {}
 T {NBIAS} -200 1400 0 0 0.5 0.5 {}
@@ -226,3 +227,61 @@ C {sg13g2_pr/cap_cmim.sym} 360 3820 0 0 {name=CFILTER model=cap_cmim w=52e-6 l=5
 C {lab_pin.sym} 360 3790 0 0 {name=l273 lab=vbias}
 C {lab_pin.sym} 360 3850 0 0 {name=l274 lab=vss}
 T {48.7 pF, corner 4.4 MHz at tt} 420 3760 0 0 0.15 0.15 {}
+T {POWER-DOWN} -200 4100 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4220 0 0 {name=MPDINVP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4250 0 0 {name=l_mpdinvp_d lab=pdb}
+C {lab_pin.sym} -20 4220 2 0 {name=l_mpdinvp_g lab=pd}
+C {lab_pin.sym} 20 4190 0 0 {name=l_mpdinvp_s lab=vdd}
+C {lab_pin.sym} 20 4220 0 0 {name=l_mpdinvp_b lab=vdd}
+T {pd inverted inside the cell} 60 4160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 4220 0 0 {name=MPDINVN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 4190 0 0 {name=l_mpdinvn_d lab=pdb}
+C {lab_pin.sym} 340 4220 2 0 {name=l_mpdinvn_g lab=pd}
+C {lab_pin.sym} 380 4250 0 0 {name=l_mpdinvn_s lab=vss}
+C {lab_pin.sym} 380 4220 0 0 {name=l_mpdinvn_b lab=vss}
+T {pd inverted inside the cell} 420 4160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 4220 0 0 {name=MCOREOFF w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 4250 0 0 {name=l_mcoreoff_d lab=pg}
+C {lab_pin.sym} 700 4220 2 0 {name=l_mcoreoff_g lab=pdb}
+C {lab_pin.sym} 740 4190 0 0 {name=l_mcoreoff_s lab=vdd}
+C {lab_pin.sym} 740 4220 0 0 {name=l_mcoreoff_b lab=vdd}
+T {turns the core mirrors off} 780 4160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 4220 0 0 {name=MCOREHOLD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 4190 0 0 {name=l_mcorehold_d lab=ncore}
+C {lab_pin.sym} 1060 4220 2 0 {name=l_mcorehold_g lab=pd}
+C {lab_pin.sym} 1100 4250 0 0 {name=l_mcorehold_s lab=vss}
+C {lab_pin.sym} 1100 4220 0 0 {name=l_mcorehold_b lab=vss}
+T {holds the core and every ncore copy off} 1140 4160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 4220 0 0 {name=MSTARTENABLE w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 4190 0 0 {name=l_mstartenable_d lab=se}
+C {lab_pin.sym} 1420 4220 2 0 {name=l_mstartenable_g lab=pdb}
+C {lab_pin.sym} 1460 4250 0 0 {name=l_mstartenable_s lab=vss}
+C {lab_pin.sym} 1460 4220 0 0 {name=l_mstartenable_b lab=vss}
+T {start-up off in power-down, so it cannot fight MCOREOFF.
+su stays high, and the start-up acts as soon as pd falls} 1500 4160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4520 0 0 {name=MREPOFF w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4550 0 0 {name=l_mrepoff_d lab=g}
+C {lab_pin.sym} -20 4520 2 0 {name=l_mrepoff_g lab=pdb}
+C {lab_pin.sym} 20 4490 0 0 {name=l_mrepoff_s lab=vdd}
+C {lab_pin.sym} 20 4520 0 0 {name=l_mrepoff_b lab=vdd}
+T {turns the replica feed off, Ic0 goes to zero} 60 4460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 4520 0 0 {name=MREPSTARTENABLE w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 4490 0 0 {name=l_mrepstartenable_d lab=sre}
+C {lab_pin.sym} 340 4520 2 0 {name=l_mrepstartenable_g lab=pdb}
+C {lab_pin.sym} 380 4550 0 0 {name=l_mrepstartenable_s lab=vss}
+C {lab_pin.sym} 380 4520 0 0 {name=l_mrepstartenable_b lab=vss}
+T {replica start-up off in power-down, acts as soon as pd falls} 420 4460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 4520 0 0 {name=MNBIASOFF w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 4490 0 0 {name=l_mnbiasoff_d lab=nbias}
+C {lab_pin.sym} 700 4520 2 0 {name=l_mnbiasoff_g lab=pd}
+C {lab_pin.sym} 740 4550 0 0 {name=l_mnbiasoff_s lab=vss}
+C {lab_pin.sym} 740 4520 0 0 {name=l_mnbiasoff_b lab=vss}
+T {holds nbias at vss, so the converter tail,
+the DAC and the comparator are off} 780 4460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 4520 0 0 {name=MREPHOLD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 4490 0 0 {name=l_mrephold_d lab=rep}
+C {lab_pin.sym} 1060 4520 2 0 {name=l_mrephold_g lab=pd}
+C {lab_pin.sym} 1100 4550 0 0 {name=l_mrephold_s lab=vss}
+C {lab_pin.sym} 1100 4520 0 0 {name=l_mrephold_b lab=vss}
+T {discharges rep and the filter in power-down, so that the replica
+start-up finds rep low and acts as soon as pd falls} 1140 4460 0 0 0.15 0.15 {}
