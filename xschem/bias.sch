@@ -28,11 +28,12 @@ C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RCORE w=1e-6 l=21.3e-6 model=rppd body=v
 C {lab_pin.sym} 1800 -30 0 0 {name=l21 lab=s}
 C {lab_pin.sym} 1800 30 0 0 {name=l22 lab=vss}
 T {sets the constant-gm current, 5.5 kohm} 1860 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2160 0 0 0 {name=RLEVEL1 w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2160 0 0 0 {name=RLEVEL1 w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 -30 0 0 {name=l23 lab=a}
 C {lab_pin.sym} 2160 30 0 0 {name=l24 lab=ncore}
-T {lifts the amplifier inputs by 0.1 V} 2220 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=RLEVEL2 w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {lifts the amplifier inputs by 0.06 V. More leaves the input pair
+in triode below 1.02 V at slow transistors, fast passives and 85 C} 2220 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=RLEVEL2 w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2520 -30 0 0 {name=l25 lab=b}
 C {lab_pin.sym} 2520 30 0 0 {name=l26 lab=d2}
 T {same lift in the K branch} 2580 -60 0 0 0.15 0.15 {}
@@ -123,7 +124,7 @@ C {lab_pin.sym} -20 1520 2 0 {name=l80 lab=pg}
 C {lab_pin.sym} 20 1490 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 20 1520 0 0 {name=l82 lab=vdd}
 T {4 mirror units, 86.8 uA at tt} 60 1460 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1440 1520 0 0 {name=RNBIAS w=4e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 1520 0 0 {name=RNBIAS w=4e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 1490 0 0 {name=l95 lab=c}
 C {lab_pin.sym} 1440 1550 0 0 {name=l96 lab=nbias}
 T {RLEVEL1 / 4, drain of MNBIASFEED near node a} 1500 1460 0 0 0.15 0.15 {}
