@@ -11,9 +11,9 @@ Vilrect power-down: standby current, wake-up and the supply current of each bloc
 * current through the converter's loads, so that current counts in the
 * converter's branch.
 *
-* The operating point of the whole circuit fails at some corners in the trim
-* DAC, so the deck powers up on a 10 ns ramp, as the startup bench does, and
-* takes every settled value from the transient.
+* The operating point of the whole circuit failed at tt in this deck, in the
+* trim DAC's diode, so the deck powers up on a 10 ns ramp, as the startup
+* bench does, and takes every settled value from the transient.
 vsupply supply 0 pwl(0 0 10n {vdd})
 rsupply supply vdd 0.2
 xdetector inp inn col rep 0 detector

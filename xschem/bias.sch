@@ -234,55 +234,62 @@ C {lab_pin.sym} 20 4250 0 0 {name=l_mpdinvp_d lab=pdb}
 C {lab_pin.sym} -20 4220 2 0 {name=l_mpdinvp_g lab=pd}
 C {lab_pin.sym} 20 4190 0 0 {name=l_mpdinvp_s lab=vdd}
 C {lab_pin.sym} 20 4220 0 0 {name=l_mpdinvp_b lab=vdd}
-T {pd inverted inside the cell} 60 4160 0 0 0.15 0.15 {}
+T {pd inverted inside the cell, smallest inverter} 60 4160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 4220 0 0 {name=MPDINVN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 4190 0 0 {name=l_mpdinvn_d lab=pdb}
 C {lab_pin.sym} 340 4220 2 0 {name=l_mpdinvn_g lab=pd}
 C {lab_pin.sym} 380 4250 0 0 {name=l_mpdinvn_s lab=vss}
 C {lab_pin.sym} 380 4220 0 0 {name=l_mpdinvn_b lab=vss}
-T {pd inverted inside the cell} 420 4160 0 0 0.15 0.15 {}
+T {pd inverted inside the cell, smallest inverter} 420 4160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 4220 0 0 {name=MCOREOFF w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 4250 0 0 {name=l_mcoreoff_d lab=pg}
 C {lab_pin.sym} 700 4220 2 0 {name=l_mcoreoff_g lab=pdb}
 C {lab_pin.sym} 740 4190 0 0 {name=l_mcoreoff_s lab=vdd}
 C {lab_pin.sym} 740 4220 0 0 {name=l_mcoreoff_b lab=vdd}
-T {turns the core mirrors off} 780 4160 0 0 0.15 0.15 {}
+T {turns the core mirrors off. Small, since the amplifier's
+tail goes off with ncore} 780 4160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 4220 0 0 {name=MCOREHOLD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 4190 0 0 {name=l_mcorehold_d lab=ncore}
 C {lab_pin.sym} 1060 4220 2 0 {name=l_mcorehold_g lab=pd}
 C {lab_pin.sym} 1100 4250 0 0 {name=l_mcorehold_s lab=vss}
 C {lab_pin.sym} 1100 4220 0 0 {name=l_mcorehold_b lab=vss}
-T {holds the core and every ncore copy off} 1140 4160 0 0 0.15 0.15 {}
+T {holds the core and every ncore copy off. Small,
+only leakage to sink once the mirrors are off} 1140 4160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 4220 0 0 {name=MSTARTENABLE w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 4190 0 0 {name=l_mstartenable_d lab=se}
 C {lab_pin.sym} 1420 4220 2 0 {name=l_mstartenable_g lab=pdb}
 C {lab_pin.sym} 1460 4250 0 0 {name=l_mstartenable_s lab=vss}
 C {lab_pin.sym} 1460 4220 0 0 {name=l_mstartenable_b lab=vss}
 T {start-up off in power-down, so it cannot fight MCOREOFF.
-su stays high, and the start-up acts as soon as pd falls} 1500 4160 0 0 0.15 0.15 {}
+su stays high, and the start-up acts as soon as pd falls.
+Twice MSTART's width, so that it adds little to the pull-down} 1500 4160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4520 0 0 {name=MREPOFF w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4550 0 0 {name=l_mrepoff_d lab=g}
 C {lab_pin.sym} -20 4520 2 0 {name=l_mrepoff_g lab=pdb}
 C {lab_pin.sym} 20 4490 0 0 {name=l_mrepoff_s lab=vdd}
 C {lab_pin.sym} 20 4520 0 0 {name=l_mrepoff_b lab=vdd}
-T {turns the replica feed off, Ic0 goes to zero} 60 4460 0 0 0.15 0.15 {}
+T {turns the replica feed off, Ic0 goes to zero.
+Wider than MCOREOFF for the 8 pF on g} 60 4460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 4520 0 0 {name=MREPSTARTENABLE w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 4490 0 0 {name=l_mrepstartenable_d lab=sre}
 C {lab_pin.sym} 340 4520 2 0 {name=l_mrepstartenable_g lab=pdb}
 C {lab_pin.sym} 380 4550 0 0 {name=l_mrepstartenable_s lab=vss}
 C {lab_pin.sym} 380 4520 0 0 {name=l_mrepstartenable_b lab=vss}
-T {replica start-up off in power-down, acts as soon as pd falls} 420 4460 0 0 0.15 0.15 {}
+T {replica start-up off in power-down, acts as soon as pd falls.
+Twice MREPSTART's width} 420 4460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 4520 0 0 {name=MNBIASOFF w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 4490 0 0 {name=l_mnbiasoff_d lab=nbias}
 C {lab_pin.sym} 700 4520 2 0 {name=l_mnbiasoff_g lab=pd}
 C {lab_pin.sym} 740 4550 0 0 {name=l_mnbiasoff_s lab=vss}
 C {lab_pin.sym} 740 4520 0 0 {name=l_mnbiasoff_b lab=vss}
 T {holds nbias at vss, so the converter tail,
-the DAC and the comparator are off} 780 4460 0 0 0.15 0.15 {}
+the DAC and the comparator are off. Sized for the
+2.4 pF of CNBIAS and the tail gates} 780 4460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 4520 0 0 {name=MREPHOLD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 4490 0 0 {name=l_mrephold_d lab=rep}
 C {lab_pin.sym} 1060 4520 2 0 {name=l_mrephold_g lab=pd}
 C {lab_pin.sym} 1100 4550 0 0 {name=l_mrephold_s lab=vss}
 C {lab_pin.sym} 1100 4520 0 0 {name=l_mrephold_b lab=vss}
 T {discharges rep and the filter in power-down, so that the replica
-start-up finds rep low and acts as soon as pd falls} 1140 4460 0 0 0.15 0.15 {}
+start-up finds rep low and acts as soon as pd falls. Small, since
+power-down may take a few hundred ns to discharge the 48.7 pF} 1140 4460 0 0 0.15 0.15 {}
