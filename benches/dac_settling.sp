@@ -5,7 +5,8 @@ Vilrect trim DAC settling after a code change, whole circuit, no carrier
 * The transient starts at the settled no-carrier point with code 32 and done
 * low. Bit 4 rises first, so the 1 and 4 LSB steps of bits 0 and 2 that follow
 * sit 16 LSB from the centre, where an error of the span shows 16 times over.
-* The steps are +16, +1, +4, -4, -1 and -16 LSB, 200 ns apart.
+* The steps are +16, +1, +4, -4, -1 and -16 LSB, 200 ns apart. A static
+* sweep of every code comes first and gives the LSB, range and DNL.
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 venvelope envelope 0 dc 0
@@ -15,31 +16,87 @@ cloadp outp 0 50f
 cloadn outn 0 50f
 
 * CODE SOURCES AND BUFFERS
-vbit4 bit4_source 0 pwl(0 0 150n 0 150.05n {vdd} 1150n {vdd} 1150.05n 0)
-vbit0 bit0_source 0 pwl(0 0 350n 0 350.05n {vdd} 950n {vdd} 950.05n 0)
-vbit2 bit2_source 0 pwl(0 0 550n 0 550.05n {vdd} 750n {vdd} 750.05n 0)
-vhigh high_source 0 {vdd}
+* Each input is a step source for the transient in series with a source that
+* follows the code index, which stays at zero until the static sweep.
+.func bit(index, weight) {floor(index/weight + 0.01) - 2*floor(index/(2*weight) + 0.01)}
+vindex index 0 0
+vbit5 bit5_step 0 {vdd}
+vbit4 bit4_step 0 pwl(0 0 150n 0 150.05n {vdd} 1150n {vdd} 1150.05n 0)
+vbit3 bit3_step 0 0
+vbit2 bit2_step 0 pwl(0 0 550n 0 550.05n {vdd} 750n {vdd} 750.05n 0)
+vbit1 bit1_step 0 0
+vbit0 bit0_step 0 pwl(0 0 350n 0 350.05n {vdd} 950n {vdd} 950.05n 0)
+vdone_step done_step 0 0
 vlow low_source 0 0
+bbit5 bit5_source bit5_step v={vdd}*bit(v(index), 32)
+bbit4 bit4_source bit4_step v={vdd}*bit(v(index), 16)
+bbit3 bit3_source bit3_step v={vdd}*bit(v(index), 8)
+bbit2 bit2_source bit2_step v={vdd}*bit(v(index), 4)
+bbit1 bit1_source bit1_step v={vdd}*bit(v(index), 2)
+bbit0 bit0_source bit0_step v={vdd}*bit(v(index), 1)
+rbit5 bit5_source bit5_in 1k
 rbit4 bit4_source bit4_in 1k
-rbit0 bit0_source bit0_in 1k
+rbit3 bit3_source bit3_in 1k
 rbit2 bit2_source bit2_in 1k
-rhigh high_source high_in 1k
+rbit1 bit1_source bit1_in 1k
+rbit0 bit0_source bit0_in 1k
+rdone done_step done_in 1k
 rlow low_source low_in 1k
-xbuffer5 code5 high_in vdd 0 sg13g2_buf_1
+xbuffer5 code5 bit5_in vdd 0 sg13g2_buf_1
 xbuffer4 code4 bit4_in vdd 0 sg13g2_buf_1
-xbuffer3 code3 low_in vdd 0 sg13g2_buf_1
+xbuffer3 code3 bit3_in vdd 0 sg13g2_buf_1
 xbuffer2 code2 bit2_in vdd 0 sg13g2_buf_1
-xbuffer1 code1 low_in vdd 0 sg13g2_buf_1
+xbuffer1 code1 bit1_in vdd 0 sg13g2_buf_1
 xbuffer0 code0 bit0_in vdd 0 sg13g2_buf_1
-xbuffer_done done low_in vdd 0 sg13g2_buf_1
+xbuffer_done done done_in vdd 0 sg13g2_buf_1
 xbuffer_strobe strobe low_in vdd 0 sg13g2_buf_1
 cdecision decision 0 5f
 
+.csparam high={vdd}
 .option method=trap reltol=1e-3 num_threads=1
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(vdd)
+* STATIC TRANSFER
+* Every code through the same buffers, done low, then code 32 with done high.
+* The sweep runs first: after a transient the HBTs' thermal nodes start the
+* sweep from a state that left the DAC's diode off.
+alter vbit5 dc = 0
+dc vindex 0 63 1
+let vstatic = v(outp) - v(outn)
+if length(vstatic) ne 64
+  echo "static sweep failed"
+else
+  let lsb = (vstatic[63] - vstatic[0])/63
+  let steps = vstatic[1,63] - vstatic[0,62]
+  let dac_lsb_mv = lsb*1000
+  let dac_range_low_mv = vstatic[0]*1000
+  let dac_range_high_mv = vstatic[63]*1000
+  let dac_zero_lsb = vstatic[32]/lsb
+  let dac_dnl_min_lsb = vecmin(steps)/lsb - 1
+  let dac_dnl_max_lsb = vecmax(steps)/lsb - 1
+  let dac_monotonic = vecmin(steps) gt 0
+  let zero = vstatic[32]
+  echo "dac_lsb_mv = $&dac_lsb_mv"
+  echo "dac_range_low_mv = $&dac_range_low_mv"
+  echo "dac_range_high_mv = $&dac_range_high_mv"
+  echo "dac_zero_lsb = $&dac_zero_lsb"
+  echo "dac_dnl_min_lsb = $&dac_dnl_min_lsb"
+  echo "dac_dnl_max_lsb = $&dac_dnl_max_lsb"
+  echo "dac_monotonic = $&dac_monotonic"
+  set lsb = "$&lsb"
+  set zero = "$&zero"
+  alter vindex dc = 32
+  alter vdone_step dc = $&high
+  op
+  let dac_done_lsb = ((v(outp) - v(outn)) - $zero)/$lsb
+  echo "dac_done_lsb = $&dac_done_lsb"
+end
+alter vindex dc = 0
+alter vdone_step dc = 0
+alter vbit5 dc = $&high
+
 tran 0.2n 1350n
 let vout = v(outp) - v(outn)
 

@@ -42,7 +42,7 @@ C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=pfeed}
 C {lab_pin.sym} 800 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {2.5 nbias units, so the diode keeps
-about 10 uA after RVBE's share} 730 45 0 0 0.15 0.15 {}
+more than half after RVBE's share} 730 45 0 0 0.15 0.15 {}
 T {SPAN} -60 190 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MREPLICA w=16u l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l17 sig_type=std_logic lab=gate}
@@ -63,18 +63,18 @@ C {lab_pin.sym} 520 270 0 0 {name=l25 sig_type=std_logic lab=vbe}
 C {lab_pin.sym} 520 330 0 0 {name=l26 sig_type=std_logic lab=span}
 T {46 kohm, weighs Vbe
 into the span} 470 345 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 780 300 0 0 {name=RSPAN w=1e-6 l=7.89e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 300 0 0 {name=RSPAN w=1e-6 l=6.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 270 0 0 {name=l27 sig_type=std_logic lab=span}
 C {lab_pin.sym} 780 330 0 0 {name=l28 sig_type=std_logic lab=span_low}
-T {2.1 kohm rppd} 730 345 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1040 300 0 0 {name=RSPANH w=1e-6 l=4.27e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {1.8 kohm rppd} 730 345 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1040 300 0 0 {name=RSPANH w=1e-6 l=3.67e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 270 0 0 {name=l29 sig_type=std_logic lab=span_low}
 C {lab_pin.sym} 1040 330 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {6.4 kohm rhigh} 990 345 0 0 0.15 0.15 {}
-T {The span is about 0.2 V, the feed current through RSPAN and RSPANH plus a share of Vbe through RVBE.
+T {5.5 kohm rhigh} 990 345 0 0 0.15 0.15 {}
+T {The span is about 0.18 V, the feed current through RSPAN and RSPANH plus a share of Vbe through RVBE.
 Across the ladder's R it sets the full scale, so the range is the span times a ratio of rppd resistors.
 With an all-rppd span resistor the feed's process spread gave an LSB of 1.47 mV at ss_cold and 1.71 mV at ff_hot.
-rhigh is high at the slow corner and in the cold, where the feed is low, and three quarters of it gave 1.49 to 1.56 mV.} -60 400 0 0 0.15 0.15 {}
+rhigh is high at the slow corner and in the cold, where the feed is low. With three quarters of rhigh the LSB is 1.47 to 1.55 mV.} -60 400 0 0 0.15 0.15 {}
 T {LEG DEVICES} -60 540 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 650 0 0 {name=MLEG5 w=16u l=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 620 0 1 {name=l31 sig_type=std_logic lab=drain5}
@@ -83,7 +83,8 @@ C {lab_pin.sym} 20 680 0 1 {name=l33 sig_type=std_logic lab=leg5}
 C {lab_pin.sym} 20 650 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {16u/2u units at one density, 32 for bit 5
 down to one for bit 0. 32 um2 a unit keeps
-the leg sources within 0.7 mV (one sigma)} -50 695 0 0 0.15 0.15 {}
+the leg sources within 0.7 mV (one sigma,
+from the kit's 3.9 mV um)} -50 695 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 650 0 0 {name=MLEG4 w=16u l=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 620 0 1 {name=l35 sig_type=std_logic lab=drain4}
 C {lab_pin.sym} 240 650 0 0 {name=l36 sig_type=std_logic lab=gate}
@@ -116,98 +117,98 @@ C {lab_pin.sym} 1580 680 0 1 {name=l57 sig_type=std_logic lab=leg_termination}
 C {lab_pin.sym} 1580 650 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {termination, one unit} 1510 695 0 0 0.15 0.15 {}
 T {LADDER} -60 840 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 950 0 0 {name=RLEG5 w=4e-6 l=16.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 950 0 0 {name=RLEG5 w=4e-6 l=14.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 920 0 0 {name=l59 sig_type=std_logic lab=leg5}
 C {lab_pin.sym} 0 980 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {2R, one resistor of twice the length
 plus 0.27 um for the contacts} -50 995 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 260 950 0 0 {name=RSERIES4 w=4e-6 l=8.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 950 0 0 {name=RSERIES4 w=4e-6 l=7.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 920 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 980 0 0 {name=l62 sig_type=std_logic lab=node4}
-T {R, 540 ohm of rppd 4u wide} 210 995 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 950 0 0 {name=RLEG4 w=4e-6 l=16.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R, 480 ohm of rppd 4u wide} 210 995 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 520 950 0 0 {name=RLEG4 w=4e-6 l=14.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 920 0 0 {name=l63 sig_type=std_logic lab=leg4}
 C {lab_pin.sym} 520 980 0 0 {name=l64 sig_type=std_logic lab=node4}
-C {sg13g2_pr/rppd.sym} 780 950 0 0 {name=RSERIES3 w=4e-6 l=8.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 950 0 0 {name=RSERIES3 w=4e-6 l=7.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 920 0 0 {name=l65 sig_type=std_logic lab=node4}
 C {lab_pin.sym} 780 980 0 0 {name=l66 sig_type=std_logic lab=node3}
-C {sg13g2_pr/rppd.sym} 1040 950 0 0 {name=RLEG3 w=4e-6 l=16.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 950 0 0 {name=RLEG3 w=4e-6 l=14.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 920 0 0 {name=l67 sig_type=std_logic lab=leg3}
 C {lab_pin.sym} 1040 980 0 0 {name=l68 sig_type=std_logic lab=node3}
-C {sg13g2_pr/rppd.sym} 1300 950 0 0 {name=RSERIES2 w=4e-6 l=8.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 950 0 0 {name=RSERIES2 w=4e-6 l=7.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 920 0 0 {name=l69 sig_type=std_logic lab=node3}
 C {lab_pin.sym} 1300 980 0 0 {name=l70 sig_type=std_logic lab=node2}
-C {sg13g2_pr/rppd.sym} 1560 950 0 0 {name=RLEG2 w=4e-6 l=16.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 950 0 0 {name=RLEG2 w=4e-6 l=14.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 920 0 0 {name=l71 sig_type=std_logic lab=leg2}
 C {lab_pin.sym} 1560 980 0 0 {name=l72 sig_type=std_logic lab=node2}
-C {sg13g2_pr/rppd.sym} 1820 950 0 0 {name=RSERIES1 w=4e-6 l=8.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 950 0 0 {name=RSERIES1 w=4e-6 l=7.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 920 0 0 {name=l73 sig_type=std_logic lab=node2}
 C {lab_pin.sym} 1820 980 0 0 {name=l74 sig_type=std_logic lab=node1}
-C {sg13g2_pr/rppd.sym} 2080 950 0 0 {name=RLEG1 w=4e-6 l=16.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2080 950 0 0 {name=RLEG1 w=4e-6 l=14.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 920 0 0 {name=l75 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 2080 980 0 0 {name=l76 sig_type=std_logic lab=node1}
-C {sg13g2_pr/rppd.sym} 2340 950 0 0 {name=RSERIES0 w=4e-6 l=8.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2340 950 0 0 {name=RSERIES0 w=4e-6 l=7.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2340 920 0 0 {name=l77 sig_type=std_logic lab=node1}
 C {lab_pin.sym} 2340 980 0 0 {name=l78 sig_type=std_logic lab=node0}
-C {sg13g2_pr/rppd.sym} 2600 950 0 0 {name=RLEG0 w=4e-6 l=16.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 950 0 0 {name=RLEG0 w=4e-6 l=14.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 920 0 0 {name=l79 sig_type=std_logic lab=leg0}
 C {lab_pin.sym} 2600 980 0 0 {name=l80 sig_type=std_logic lab=node0}
-C {sg13g2_pr/rppd.sym} 2860 950 0 0 {name=RLEGT w=4e-6 l=16.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2860 950 0 0 {name=RLEGT w=4e-6 l=14.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2860 920 0 0 {name=l81 sig_type=std_logic lab=leg_termination}
 C {lab_pin.sym} 2860 980 0 0 {name=l82 sig_type=std_logic lab=node0}
 T {termination 2R} 2810 995 0 0 0.15 0.15 {}
 T {Bit 5's leg ends at vss. With every leg source at the span, the legs carry 1/2, 1/4 ... 1/64 of span/R
 and the termination 1/64.} -60 1050 0 0 0.15 0.15 {}
 T {SWITCHES} -60 1140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=MTON5 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=MTON5 w=5.6u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1220 0 1 {name=l83 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 1250 0 0 {name=l84 sig_type=std_logic lab=code5}
 C {lab_pin.sym} 20 1280 0 1 {name=l85 sig_type=std_logic lab=drain5}
 C {lab_pin.sym} 20 1250 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {widths follow the leg currents, 8u for bit 5
-keeps its drain 0.15 V above its source
-at ss_cold} -50 1295 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1250 0 0 {name=MTOP5 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {widths follow the leg currents down to 0.3u.
+5.6u for bit 5 leaves its leg 0.14 V at ss_cold.
+8u gave 4.32 GHz in ac at ss_hot, 5.6u 4.43} -50 1295 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1250 0 0 {name=MTOP5 w=5.6u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1220 0 1 {name=l87 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 240 1250 0 0 {name=l88 sig_type=std_logic lab=code5_bar}
 C {lab_pin.sym} 280 1280 0 1 {name=l89 sig_type=std_logic lab=drain5}
 C {lab_pin.sym} 280 1250 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1250 0 0 {name=MTON4 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1250 0 0 {name=MTON4 w=2.8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1220 0 1 {name=l91 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 500 1250 0 0 {name=l92 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 540 1280 0 1 {name=l93 sig_type=std_logic lab=drain4}
 C {lab_pin.sym} 540 1250 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1250 0 0 {name=MTOP4 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1250 0 0 {name=MTOP4 w=2.8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1220 0 1 {name=l95 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 760 1250 0 0 {name=l96 sig_type=std_logic lab=code4_bar}
 C {lab_pin.sym} 800 1280 0 1 {name=l97 sig_type=std_logic lab=drain4}
 C {lab_pin.sym} 800 1250 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1250 0 0 {name=MTON3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1250 0 0 {name=MTON3 w=1.4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1220 0 1 {name=l99 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1020 1250 0 0 {name=l100 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 1060 1280 0 1 {name=l101 sig_type=std_logic lab=drain3}
 C {lab_pin.sym} 1060 1250 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1250 0 0 {name=MTOP3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1250 0 0 {name=MTOP3 w=1.4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1220 0 1 {name=l103 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1280 1250 0 0 {name=l104 sig_type=std_logic lab=code3_bar}
 C {lab_pin.sym} 1320 1280 0 1 {name=l105 sig_type=std_logic lab=drain3}
 C {lab_pin.sym} 1320 1250 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1250 0 0 {name=MTON2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1250 0 0 {name=MTON2 w=0.7u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1220 0 1 {name=l107 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1540 1250 0 0 {name=l108 sig_type=std_logic lab=code2}
 C {lab_pin.sym} 1580 1280 0 1 {name=l109 sig_type=std_logic lab=drain2}
 C {lab_pin.sym} 1580 1250 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1250 0 0 {name=MTOP2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1250 0 0 {name=MTOP2 w=0.7u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 1220 0 1 {name=l111 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1800 1250 0 0 {name=l112 sig_type=std_logic lab=code2_bar}
 C {lab_pin.sym} 1840 1280 0 1 {name=l113 sig_type=std_logic lab=drain2}
 C {lab_pin.sym} 1840 1250 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1250 0 0 {name=MTON1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1250 0 0 {name=MTON1 w=0.35u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 1220 0 1 {name=l115 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2060 1250 0 0 {name=l116 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 2100 1280 0 1 {name=l117 sig_type=std_logic lab=drain1}
 C {lab_pin.sym} 2100 1250 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 1250 0 0 {name=MTOP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 1250 0 0 {name=MTOP1 w=0.35u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2360 1220 0 1 {name=l119 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2320 1250 0 0 {name=l120 sig_type=std_logic lab=code1_bar}
 C {lab_pin.sym} 2360 1280 0 1 {name=l121 sig_type=std_logic lab=drain1}
@@ -243,9 +244,9 @@ C {lab_pin.sym} 20 1580 0 1 {name=l139 sig_type=std_logic lab=code5_bar}
 C {lab_pin.sym} -20 1550 0 0 {name=l140 sig_type=std_logic lab=code5}
 C {lab_pin.sym} 20 1520 0 1 {name=l141 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1550 0 1 {name=l142 sig_type=std_logic lab=vdd}
-T {PMOS four times the NMOS: the complement
-rises before the input has fallen through the
-switch threshold, so a pair never turns off together} -50 1595 0 0 0.15 0.15 {}
+T {PMOS four times the NMOS, so the complement
+rises early and a pair never turns off together.
+Bit 4's drain dips 23 mV on a falling input at tt} -50 1595 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1550 0 0 {name=MBARN5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1520 0 1 {name=l143 sig_type=std_logic lab=code5_bar}
 C {lab_pin.sym} 240 1550 0 0 {name=l144 sig_type=std_logic lab=code5}
