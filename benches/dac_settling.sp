@@ -85,12 +85,12 @@ else
   echo "dac_dnl_min_lsb = $&dac_dnl_min_lsb"
   echo "dac_dnl_max_lsb = $&dac_dnl_max_lsb"
   echo "dac_monotonic = $&dac_monotonic"
-  set lsb = "$&lsb"
-  set zero = "$&zero"
   alter vindex dc = 32
   alter vdone_step dc = $&high
   op
-  let dac_done_lsb = ((v(outp) - v(outn)) - $zero)/$lsb
+  let with_done = v(outp) - v(outn)
+  setplot dc1
+  let dac_done_lsb = (op1.with_done - zero)/lsb
   echo "dac_done_lsb = $&dac_done_lsb"
 end
 alter vindex dc = 0
