@@ -219,6 +219,11 @@ C {sg13g2_pr/cap_cmim.sym} 2520 3400 0 0 {name=CMILLER model=cap_cmim w=40e-6 l=
 C {lab_pin.sym} 2520 3370 0 0 {name=l269 lab=g}
 C {lab_pin.sym} 2520 3430 0 0 {name=l270 lab=yz}
 T {Miller cap, 2.4 pF} 2580 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2880 3640 0 0 {name=CGATE model=cap_cmim w=40.8e-6 l=40.8e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 2880 3610 0 0 {name=l1001 lab=vdd}
+C {lab_pin.sym} 2880 3670 0 0 {name=l1002 lab=g}
+T {10 pF holds g to vdd above the replica loop's bandwidth, so that
+the replica current, and with it Ic0, does not follow supply ripple near 5 MHz} 2940 3580 0 0 0.15 0.15 {}
 T {BASE-BIAS FILTER} -200 3700 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 0 3820 0 0 {name=RFILTER w=2e-6 l=5.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3790 0 0 {name=l271 lab=rep}
