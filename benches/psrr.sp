@@ -20,14 +20,15 @@ cloadp outp 0 50f
 cloadn outn 0 50f
 
 * CODE 32, SEARCH DONE, STROBE LOW, POWERED UP
-vhigh high 0 {vdd}
-rcode5 high code5 1k
+* The code and done inputs come from buffers on vdd, so the high ones carry
+* the ripple too.
+rcode5 vdd code5 1k
 rcode4 code4 0 1k
 rcode3 code3 0 1k
 rcode2 code2 0 1k
 rcode1 code1 0 1k
 rcode0 code0 0 1k
-rdone high done 1k
+rdone vdd done 1k
 rstrobe strobe 0 1k
 rpd pd 0 1k
 cdecision decision 0 5f

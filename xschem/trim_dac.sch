@@ -184,7 +184,7 @@ and the termination 1/64.} -60 1050 0 0 0.15 0.15 {}
 T {SWITCHES} -60 1140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=MTON5 w=5.6u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1220 0 1 {name=l93 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -20 1250 0 0 {name=l94 sig_type=std_logic lab=code5}
+C {lab_pin.sym} -20 1250 0 0 {name=l94 sig_type=std_logic lab=code5_local}
 C {lab_pin.sym} 20 1280 0 1 {name=l95 sig_type=std_logic lab=drain5}
 C {lab_pin.sym} 20 1250 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {widths follow the leg currents down to 0.3u.
@@ -197,7 +197,7 @@ C {lab_pin.sym} 280 1280 0 1 {name=l99 sig_type=std_logic lab=drain5}
 C {lab_pin.sym} 280 1250 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1250 0 0 {name=MTON4 w=2.8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1220 0 1 {name=l101 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 500 1250 0 0 {name=l102 sig_type=std_logic lab=code4}
+C {lab_pin.sym} 500 1250 0 0 {name=l102 sig_type=std_logic lab=code4_local}
 C {lab_pin.sym} 540 1280 0 1 {name=l103 sig_type=std_logic lab=drain4}
 C {lab_pin.sym} 540 1250 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1250 0 0 {name=MTOP4 w=2.8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 800 1280 0 1 {name=l107 sig_type=std_logic lab=drain4}
 C {lab_pin.sym} 800 1250 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1250 0 0 {name=MTON3 w=1.4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1220 0 1 {name=l109 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1020 1250 0 0 {name=l110 sig_type=std_logic lab=code3}
+C {lab_pin.sym} 1020 1250 0 0 {name=l110 sig_type=std_logic lab=code3_local}
 C {lab_pin.sym} 1060 1280 0 1 {name=l111 sig_type=std_logic lab=drain3}
 C {lab_pin.sym} 1060 1250 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1250 0 0 {name=MTOP3 w=1.4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 1320 1280 0 1 {name=l115 sig_type=std_logic lab=drain3}
 C {lab_pin.sym} 1320 1250 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1250 0 0 {name=MTON2 w=0.7u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1220 0 1 {name=l117 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1540 1250 0 0 {name=l118 sig_type=std_logic lab=code2}
+C {lab_pin.sym} 1540 1250 0 0 {name=l118 sig_type=std_logic lab=code2_local}
 C {lab_pin.sym} 1580 1280 0 1 {name=l119 sig_type=std_logic lab=drain2}
 C {lab_pin.sym} 1580 1250 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1250 0 0 {name=MTOP2 w=0.7u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 1840 1280 0 1 {name=l123 sig_type=std_logic lab=drain2}
 C {lab_pin.sym} 1840 1250 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1250 0 0 {name=MTON1 w=0.35u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 1220 0 1 {name=l125 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2060 1250 0 0 {name=l126 sig_type=std_logic lab=code1}
+C {lab_pin.sym} 2060 1250 0 0 {name=l126 sig_type=std_logic lab=code1_local}
 C {lab_pin.sym} 2100 1280 0 1 {name=l127 sig_type=std_logic lab=drain1}
 C {lab_pin.sym} 2100 1250 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2340 1250 0 0 {name=MTOP1 w=0.35u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 2360 1280 0 1 {name=l131 sig_type=std_logic lab=drain1}
 C {lab_pin.sym} 2360 1250 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1250 0 0 {name=MTON0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1220 0 1 {name=l133 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2580 1250 0 0 {name=l134 sig_type=std_logic lab=code0}
+C {lab_pin.sym} 2580 1250 0 0 {name=l134 sig_type=std_logic lab=code0_local}
 C {lab_pin.sym} 2620 1280 0 1 {name=l135 sig_type=std_logic lab=drain0}
 C {lab_pin.sym} 2620 1250 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2860 1250 0 0 {name=MTOP0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -254,7 +254,7 @@ T {termination's half LSB to outp
 before done} 3070 1295 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3380 1250 0 0 {name=MTOVDD w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3400 1220 0 1 {name=l145 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3360 1250 0 0 {name=l146 sig_type=std_logic lab=done}
+C {lab_pin.sym} 3360 1250 0 0 {name=l146 sig_type=std_logic lab=done_local}
 C {lab_pin.sym} 3400 1280 0 1 {name=l147 sig_type=std_logic lab=drain_termination}
 C {lab_pin.sym} 3400 1250 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {and to vdd after it} 3330 1295 0 0 0.15 0.15 {}
@@ -264,8 +264,8 @@ T {SWITCH DRIVERS} -60 1440 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1550 0 0 {name=MBARP5 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1580 0 1 {name=l149 sig_type=std_logic lab=code5_bar}
 C {lab_pin.sym} -20 1550 0 0 {name=l150 sig_type=std_logic lab=code5}
-C {lab_pin.sym} 20 1520 0 1 {name=l151 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1550 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1520 0 1 {name=l151 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 20 1550 0 1 {name=l152 sig_type=std_logic lab=quiet}
 T {PMOS four times the NMOS, so the complement
 rises early and a pair never turns off together.
 Bit 4's drain dips 23 mV on a falling input at tt} -50 1595 0 0 0.15 0.15 {}
@@ -277,8 +277,8 @@ C {lab_pin.sym} 280 1550 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1550 0 0 {name=MBARP4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1580 0 1 {name=l157 sig_type=std_logic lab=code4_bar}
 C {lab_pin.sym} 500 1550 0 0 {name=l158 sig_type=std_logic lab=code4}
-C {lab_pin.sym} 540 1520 0 1 {name=l159 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 1550 0 1 {name=l160 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1520 0 1 {name=l159 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 540 1550 0 1 {name=l160 sig_type=std_logic lab=quiet}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1550 0 0 {name=MBARN4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1520 0 1 {name=l161 sig_type=std_logic lab=code4_bar}
 C {lab_pin.sym} 760 1550 0 0 {name=l162 sig_type=std_logic lab=code4}
@@ -287,8 +287,8 @@ C {lab_pin.sym} 800 1550 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1550 0 0 {name=MBARP3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1580 0 1 {name=l165 sig_type=std_logic lab=code3_bar}
 C {lab_pin.sym} 1020 1550 0 0 {name=l166 sig_type=std_logic lab=code3}
-C {lab_pin.sym} 1060 1520 0 1 {name=l167 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 1550 0 1 {name=l168 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1520 0 1 {name=l167 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 1060 1550 0 1 {name=l168 sig_type=std_logic lab=quiet}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1550 0 0 {name=MBARN3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1520 0 1 {name=l169 sig_type=std_logic lab=code3_bar}
 C {lab_pin.sym} 1280 1550 0 0 {name=l170 sig_type=std_logic lab=code3}
@@ -297,8 +297,8 @@ C {lab_pin.sym} 1320 1550 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1550 0 0 {name=MBARP2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1580 0 1 {name=l173 sig_type=std_logic lab=code2_bar}
 C {lab_pin.sym} 1540 1550 0 0 {name=l174 sig_type=std_logic lab=code2}
-C {lab_pin.sym} 1580 1520 0 1 {name=l175 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1550 0 1 {name=l176 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 1520 0 1 {name=l175 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 1580 1550 0 1 {name=l176 sig_type=std_logic lab=quiet}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1550 0 0 {name=MBARN2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 1520 0 1 {name=l177 sig_type=std_logic lab=code2_bar}
 C {lab_pin.sym} 1800 1550 0 0 {name=l178 sig_type=std_logic lab=code2}
@@ -307,8 +307,8 @@ C {lab_pin.sym} 1840 1550 0 1 {name=l180 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1550 0 0 {name=MBARP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 1580 0 1 {name=l181 sig_type=std_logic lab=code1_bar}
 C {lab_pin.sym} 2060 1550 0 0 {name=l182 sig_type=std_logic lab=code1}
-C {lab_pin.sym} 2100 1520 0 1 {name=l183 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 1550 0 1 {name=l184 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 1520 0 1 {name=l183 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 2100 1550 0 1 {name=l184 sig_type=std_logic lab=quiet}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2340 1550 0 0 {name=MBARN1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2360 1520 0 1 {name=l185 sig_type=std_logic lab=code1_bar}
 C {lab_pin.sym} 2320 1550 0 0 {name=l186 sig_type=std_logic lab=code1}
@@ -317,8 +317,8 @@ C {lab_pin.sym} 2360 1550 0 1 {name=l188 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1550 0 0 {name=MBARP0 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 1580 0 1 {name=l189 sig_type=std_logic lab=code0_bar}
 C {lab_pin.sym} 2580 1550 0 0 {name=l190 sig_type=std_logic lab=code0}
-C {lab_pin.sym} 2620 1520 0 1 {name=l191 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2620 1550 0 1 {name=l192 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 1520 0 1 {name=l191 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 2620 1550 0 1 {name=l192 sig_type=std_logic lab=quiet}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2860 1550 0 0 {name=MBARN0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 1520 0 1 {name=l193 sig_type=std_logic lab=code0_bar}
 C {lab_pin.sym} 2840 1550 0 0 {name=l194 sig_type=std_logic lab=code0}
@@ -327,12 +327,93 @@ C {lab_pin.sym} 2880 1550 0 1 {name=l196 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3120 1550 0 0 {name=MBARPDONE w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3140 1580 0 1 {name=l197 sig_type=std_logic lab=done_bar}
 C {lab_pin.sym} 3100 1550 0 0 {name=l198 sig_type=std_logic lab=done}
-C {lab_pin.sym} 3140 1520 0 1 {name=l199 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3140 1550 0 1 {name=l200 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3140 1520 0 1 {name=l199 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 3140 1550 0 1 {name=l200 sig_type=std_logic lab=quiet}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3380 1550 0 0 {name=MBARNDONE w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3400 1520 0 1 {name=l201 sig_type=std_logic lab=done_bar}
 C {lab_pin.sym} 3360 1550 0 0 {name=l202 sig_type=std_logic lab=done}
 C {lab_pin.sym} 3400 1580 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3400 1550 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {The code and done inputs come from standard-cell buffers on vdd. Each drives its switch to outn and an inverter
-for the complement. Overlap only splits a leg between the outputs, so a pair may conduct together.} -60 1660 0 0 0.15 0.15 {}
+T {The code and done inputs come from standard-cell buffers on vdd. Each drives an inverter on the quiet rail
+for the complement, and a second one gives the switch to outn. Overlap only splits a leg between the outputs,
+so a pair may conduct together.} -60 1660 0 0 0.15 0.15 {}
+T {LOCAL DRIVERS} -60 1760 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1870 0 0 {name=MLOCALP5 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1900 0 1 {name=l300 sig_type=std_logic lab=code5_local}
+C {lab_pin.sym} -20 1870 0 0 {name=l301 sig_type=std_logic lab=code5_bar}
+C {lab_pin.sym} 20 1840 0 1 {name=l302 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 20 1870 0 1 {name=l303 sig_type=std_logic lab=quiet}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1870 0 0 {name=MLOCALN5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1840 0 1 {name=l304 sig_type=std_logic lab=code5_local}
+C {lab_pin.sym} 240 1870 0 0 {name=l305 sig_type=std_logic lab=code5_bar}
+C {lab_pin.sym} 280 1900 0 1 {name=l306 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 1870 0 1 {name=l307 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1870 0 0 {name=MLOCALP4 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1900 0 1 {name=l308 sig_type=std_logic lab=code4_local}
+C {lab_pin.sym} 500 1870 0 0 {name=l309 sig_type=std_logic lab=code4_bar}
+C {lab_pin.sym} 540 1840 0 1 {name=l310 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 540 1870 0 1 {name=l311 sig_type=std_logic lab=quiet}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1870 0 0 {name=MLOCALN4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1840 0 1 {name=l312 sig_type=std_logic lab=code4_local}
+C {lab_pin.sym} 760 1870 0 0 {name=l313 sig_type=std_logic lab=code4_bar}
+C {lab_pin.sym} 800 1900 0 1 {name=l314 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1870 0 1 {name=l315 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1870 0 0 {name=MLOCALP3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1900 0 1 {name=l316 sig_type=std_logic lab=code3_local}
+C {lab_pin.sym} 1020 1870 0 0 {name=l317 sig_type=std_logic lab=code3_bar}
+C {lab_pin.sym} 1060 1840 0 1 {name=l318 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 1060 1870 0 1 {name=l319 sig_type=std_logic lab=quiet}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1870 0 0 {name=MLOCALN3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1840 0 1 {name=l320 sig_type=std_logic lab=code3_local}
+C {lab_pin.sym} 1280 1870 0 0 {name=l321 sig_type=std_logic lab=code3_bar}
+C {lab_pin.sym} 1320 1900 0 1 {name=l322 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1870 0 1 {name=l323 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1870 0 0 {name=MLOCALP2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1900 0 1 {name=l324 sig_type=std_logic lab=code2_local}
+C {lab_pin.sym} 1540 1870 0 0 {name=l325 sig_type=std_logic lab=code2_bar}
+C {lab_pin.sym} 1580 1840 0 1 {name=l326 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 1580 1870 0 1 {name=l327 sig_type=std_logic lab=quiet}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1870 0 0 {name=MLOCALN2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 1840 0 1 {name=l328 sig_type=std_logic lab=code2_local}
+C {lab_pin.sym} 1800 1870 0 0 {name=l329 sig_type=std_logic lab=code2_bar}
+C {lab_pin.sym} 1840 1900 0 1 {name=l330 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 1870 0 1 {name=l331 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1870 0 0 {name=MLOCALP1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 1900 0 1 {name=l332 sig_type=std_logic lab=code1_local}
+C {lab_pin.sym} 2060 1870 0 0 {name=l333 sig_type=std_logic lab=code1_bar}
+C {lab_pin.sym} 2100 1840 0 1 {name=l334 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 2100 1870 0 1 {name=l335 sig_type=std_logic lab=quiet}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 1870 0 0 {name=MLOCALN1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2360 1840 0 1 {name=l336 sig_type=std_logic lab=code1_local}
+C {lab_pin.sym} 2320 1870 0 0 {name=l337 sig_type=std_logic lab=code1_bar}
+C {lab_pin.sym} 2360 1900 0 1 {name=l338 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2360 1870 0 1 {name=l339 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1870 0 0 {name=MLOCALP0 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 1900 0 1 {name=l340 sig_type=std_logic lab=code0_local}
+C {lab_pin.sym} 2580 1870 0 0 {name=l341 sig_type=std_logic lab=code0_bar}
+C {lab_pin.sym} 2620 1840 0 1 {name=l342 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 2620 1870 0 1 {name=l343 sig_type=std_logic lab=quiet}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 1870 0 0 {name=MLOCALN0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 1840 0 1 {name=l344 sig_type=std_logic lab=code0_local}
+C {lab_pin.sym} 2840 1870 0 0 {name=l345 sig_type=std_logic lab=code0_bar}
+C {lab_pin.sym} 2880 1900 0 1 {name=l346 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 1870 0 1 {name=l347 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 1870 0 0 {name=MLOCALPDONE w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 1900 0 1 {name=l348 sig_type=std_logic lab=done_local}
+C {lab_pin.sym} 3100 1870 0 0 {name=l349 sig_type=std_logic lab=done_bar}
+C {lab_pin.sym} 3140 1840 0 1 {name=l350 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 3140 1870 0 1 {name=l351 sig_type=std_logic lab=quiet}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3380 1870 0 0 {name=MLOCALNDONE w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3400 1840 0 1 {name=l352 sig_type=std_logic lab=done_local}
+C {lab_pin.sym} 3360 1870 0 0 {name=l353 sig_type=std_logic lab=done_bar}
+C {lab_pin.sym} 3400 1900 0 1 {name=l354 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3400 1870 0 1 {name=l355 sig_type=std_logic lab=vss}
+T {Strong pull-up, so a switch to outn turns on while its complement is still falling.} -50 1915 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3700 1870 0 0 {name=RQUIET w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3700 1840 0 0 {name=l356 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3700 1900 0 0 {name=l357 sig_type=std_logic lab=quiet}
+C {sg13g2_pr/cap_cmim.sym} 3960 1870 0 0 {name=CQUIET model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3960 1840 0 0 {name=l358 sig_type=std_logic lab=quiet}
+C {lab_pin.sym} 3960 1900 0 0 {name=l359 sig_type=std_logic lab=vss}
+T {10 kohm and 1.35 pF, 12 MHz. The switch gates sit on cascode sources that carry the legs' drain capacitance,
+so a gate on vdd put 0.4 of the supply ripple on an output at 1 GHz. The drivers draw no static current} 3640 1915 0 0 0.15 0.15 {}
