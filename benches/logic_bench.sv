@@ -363,7 +363,7 @@ module logic_bench;
   search_loop #(.WAIT_CYCLES(SHORT_WAIT), .SEED(1)) short_loop (.clk(clk));
   search_loop #(.WAIT_CYCLES(256), .SEED(2)) full_loop (.clk(clk));
 
-  real lsbs[3] = '{1.49, 1.50, 1.54};
+  real lsbs[3] = '{1.46, 1.50, 1.56};
   real comparators[3] = '{-1.0, 0.0, 1.0};
 
   // SWEEPS
