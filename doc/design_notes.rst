@@ -491,3 +491,152 @@ correction pass is not needed. The bench now runs one pass of its own with
 levels of 0.75 ns, which takes about 1 CPU minute. The chain settles within
 0.3 ns of an edge, and at tt the smallest step moved from 42.62 to 42.46 mV
 between levels of 1 ns and 0.75 ns.
+
+Supply ripple at the output
+---------------------------
+
+With AC on the supply the differential output carried the ripple at +2.0 dB
+at tt and +5.7 dB at ``ss_cold`` (``psrr`` deck, schematic, before any
+change). The TIA output carries about 0.3 of the ripple and the reference,
+returned to vss, almost none above the low-pass corner. We split RF into two
+rppd parts and brought out the tap between them, 0.59 of RF from the output.
+The tap carries the output's share of the ripple and little signal, so the
+low-pass now returns its capacitor there. The recorded attempts, all on the
+schematic with the first ``psrr`` deck:
+
+- Tap at 0.59 with the capacitor returned to it: -13.1 dB at ``ss_cold``, but
+  the bandwidth at ``ss_hot`` fell to 3.56 GHz. The converter's ref input
+  hung its gate capacitance on the tap.
+- Tap at 0.53: -15.1 dB at ``ss_hot``, 3.83 GHz.
+- Tap at 0.59 and 96 fF from outn to the tap, which cancels the load of the
+  ref input: -13.3 dB, 4.71 GHz, and a smallest eye step of 27.08 mV at
+  ``ss_hot`` against 24.45 mV before, since the chain gain is now set by the
+  part of RF above the tap.
+- A capacitor from the tap to vdd over-corrected at one operating point or the
+  other, and with the first trim DAC the ``ss_hot`` operating point failed.
+
+Two paths then set the floor. The first deck injected 4.1 Ic0 at the top level,
+as the ``ac`` bench does, which left the TIA device 0.37 mA at ``ss_cold``; the
+model's detector deck gives 2.5 to 3.2 Ic0 there. The ``psrr`` bench now runs
+that deck at the corner and injects the current it measures, which gave -17.1
+to -19.9 dB, limited near 5 to 8 MHz by the detector's bias. The replica
+feed's PMOS gate followed its amplifier and not vdd above the loop's
+bandwidth, so Ic0 carried the ripple. An ideal capacitor from that gate to vdd
+gave -18.2 dB (2 pF), -19.3 dB (5 pF) and -21.2 dB (10 pF) without carrier at
+``ss_cold``, and 20 fF from the tap to vdd took the top level at 1 GHz from
+-19.6 to -21.0 dB. We drew both in the kit's MIM.
+
+The current-steering DAC then put the ripple back at 1 GHz (-12.7 dB at
+``ss_cold``). Its switch gates sat on vdd, and each on switch is a cascode
+whose source carries the leg devices' drain capacitance, so gate ripple
+reached the outputs as current (0.63 of the ripple on outp against 0.85 on
+outn at 1 GHz). The switch drivers now sit on a rail filtered from vdd
+(10 kohm, 1.35 pF), with a second inverter for the switch to outn, so that
+code inputs from buffers on vdd carry no ripple to the gates either. The
+``psrr`` bench ties the high code inputs to vdd for that reason. Every corner
+then met -20 dB, -21.2 dB at worst at ``ss_cold`` (``psrr`` at five corners,
+extracted TIA and detector).
+
+Staircase steps with the tap
+----------------------------
+
+The eye and model staircases scale each step for the reference's creep,
+taking the TIA output step as the converter's. With the tap the reference
+follows the tap at the data rate, so the converter sees the output less the
+tap, and the staircase read 24.61 mV at ``ss_hot`` where the eye gave
+27.08 mV. The decks now scale by the step of the output less the tap, and the
+model's TIA is characterised as that difference. At ``ss_hot`` the staircase
+gives 28.38 mV against the eye's 27.14 mV and the model agrees with the
+transistor staircase within 1.84% (extracted TIA and detector).
+
+Supply switch in the TIA
+------------------------
+
+With no detector current the TIA device is diode-connected through RF and
+draws several mA, so the TIA needs a switch. A 500 um PMOS header between vdd
+and RD has 4.1 ohm at tt and 5.9 ohm at ``ss_hot``. We shortened RD to 68 ohm
+so that the sum stays near 72 ohm, and the ``ac`` bench at ``ss_hot`` gave the
+same bandwidth and transimpedance as before (4.50 GHz, 126.3 ohm, schematic).
+The header's drain sits at the supply end of RD, where its capacitance loads
+no signal node. It leaks 1.5 uA at ``ff_hot`` in power-down.
+
+Power-down of the bias
+----------------------
+
+The first power-down held the replica's filter node at 0.55 V, so on wake the
+replica start-up never acted, and wake-up took 709 ns at tt. Discharging
+``rep`` in power-down brought it to 594 ns. The operating point of the
+``powerdown`` deck failed at tt in the first trim DAC's Vbe diode, in one
+version and not in another that differed in two parameter lines, so the deck
+powers up on a 10 ns ramp and takes every settled value from the transient.
+The first version of the deck's per-block supply split left the baseband's vss
+on a floating node, and Ic0 came out at 10.8 uA. In power-down the first trim
+DAC's output gates rested at 0.34 to 0.41 V and sank 2.4 to 2.9 uA through the
+converter loads. The current-steering DAC opens its ladder's return when nbias
+falls, after its legs leaked 15.6 uA at ``ff_hot`` without that switch.
+
+Reference at the crossed corner
+-------------------------------
+
+At slow transistors with fast passives, 1.08 V and 85 C, the reference settled
+1781 ns after the supply crossed 1.0 V on the 100 us ramp. The core
+amplifier's input device was in triode below 1.02 V, with 0.094 V across it at
+1.0 V, because the 0.13 V lift at fast passives left it no room. The lift
+resistors went from 16 to 10 um, a lift of 0.06 V, and the reference now
+settles 560 ns before the supply reaches 1.0 V (``startup`` at
+``ss_passives_fast``, schematic).
+
+Current-steering trim DAC
+-------------------------
+
+The DAC of two voltage ladders and three amplifiers is now an R-2R current
+ladder with 59 devices in place of 138. Its failures on the way:
+
+- Switches that set the leg voltages themselves would leave the LSB legs only
+  span/32, and switch mismatch (15 to 28 mV of Vth) would give errors near
+  1 LSB. This was found by analysis. Matched 16u/2u leg devices now sit below
+  the switches and hold every leg at the span.
+- The first sizing left the Vbe diode at 0.11 V, since its resistor took more
+  than the feed gave.
+- An all-rppd span resistor gave an LSB of 1.47 mV at ``ss_cold`` and 1.71 mV
+  at ``ff_hot``, since the feed current moves by 1.57 between ss and ff.
+  Three quarters of it in rhigh give 1.47 to 1.55 mV.
+- Bit 5's switch costs bandwidth at ``ss_hot``: 8 um gave 4.32 GHz, 4 um
+  4.52 GHz with a DNL of 0.24 LSB, and 5.6 um 4.43 GHz with 0.105 LSB at most.
+- A static sweep after a transient read an LSB of 1.17 mV, because the HBT
+  thermal nodes left the diode off. The ``dac_settling`` deck sweeps first.
+
+A ``function`` run at tt took 24 min 49 s with the old DAC and 16 min 01 s
+with the new one, on a loaded machine (schematic, before the quiet rail).
+
+Power-down of the search
+------------------------
+
+A plain two-flop synchroniser misses a pd pulse shorter than a clock cycle,
+and a scratch copy of the search with one gave 221 failures in the ``logic``
+bench. The first flop is now set by pd at once. Even so the search sees a pulse
+one edge late, and a strobe that it starts on that edge can fall after pd has
+gone, so a flop set by pd blocks the strobe until the search wakes. A scratch
+copy without that block gave 46 failures (strobes in power-down), and one
+whose park did not clear the strobe 117.
+
+The kit's Verilog of ``sg13g2_lgcp_1`` does not compile in Icarus (edge paths
+with ifnone), and its latch takes timing-check delayed signals, so the benches
+simulate the search with a functional model of the cell. Synthesis maps the
+instance to the Liberty cell.
+
+OpenSTA's power report crashed with a case analysis on the clock gate's
+output, so the flow bench stops the gated clock by disabling the gate's clock
+arc. With the default clock tree of ``sg13g2_buf_4`` the search drew 51 uA in
+power-down at the fast corner, nearly all in the free clock's tree and the
+three flops on it. The tree from ``sg13g2_buf_1`` gave 35 uA with the same
+slack.
+
+Operating point of the whole circuit
+------------------------------------
+
+On draw 4 of 40 seeds at every corner, with the first trim DAC, every one of
+the 200 operating points converged, but every one needed gmin stepping and 29
+warned of a singular matrix at a DAC ladder or compensation node first
+(``operating_point`` deck, schematic). The current-steering DAC has no
+amplifier and no floating compensation node.
