@@ -111,12 +111,13 @@ C {lab_pin.sym} 1420 1100 2 0 {name=l72 lab=rep}
 C {lab_pin.sym} 1460 1130 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 1460 1100 0 0 {name=l74 lab=vss}
 T {pulls sr low once rep reaches a Vbe} 1500 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MREPSTART w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MREPSTART w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1070 0 0 {name=l75 lab=g}
 C {lab_pin.sym} 1780 1100 2 0 {name=l76 lab=sr}
 C {lab_pin.sym} 1820 1130 0 0 {name=l77 lab=sre}
 C {lab_pin.sym} 1820 1100 0 0 {name=l78 lab=vss}
-T {pulls g low while rep is low, also charges the filter fast} 1860 1040 0 0 0.15 0.15 {}
+T {pulls g and its 10 pF low while rep is low, also charges the filter fast.
+4u keeps the start-up within 0.34 us at ss_cold; 1u gave 0.51 us} 1860 1040 0 0 0.15 0.15 {}
 T {NBIAS} -200 1400 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1520 0 0 {name=MNBIASFEED w=40u l=2u ng=8 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1550 0 0 {name=l79 lab=c}
