@@ -10,8 +10,8 @@ set rd_length 2.35
 set rf_width 5.0
 set rf1_length 2.25
 set rf2_length 1.48
-set switch_width 10.0
-set switch_fingers 50
+set switch_width 25.0
+set switch_fingers 20
 
 # in and fb meet the detector's col bar at x = 0 over this span
 set edge_low -3.2

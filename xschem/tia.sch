@@ -25,7 +25,7 @@ C {iopin.sym} -200 -40 0 0 {name=p6 lab=pd}
 C {iopin.sym} -200 0 0 0 {name=p7 lab=tap}
 C {sg13g2_pr/rppd.sym} 40 -180 0 0 {name=RD w=10e-6 l=2.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 -210 0 0 {name=l1 sig_type=std_logic lab=switched}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 -320 0 0 {name=MSWITCH l=0.13u w=500u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -320 0 0 {name=MSWITCH l=0.13u w=500u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 -290 0 1 {name=l9 sig_type=std_logic lab=switched}
 C {lab_pin.sym} 0 -320 0 0 {name=l10 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 40 -350 0 1 {name=l11 sig_type=std_logic lab=vdd}
