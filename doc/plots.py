@@ -127,6 +127,29 @@ def plot_response(root, target):
     save(figure, target)
 
 
+# SUPPLY REJECTION
+
+def plot_psrr(root, target):
+    figure, axis = plt.subplots(figsize=(6, 3.4), layout="constrained")
+    for corner in CORNERS:
+        folder = run_folder(root, "psrr", corner)
+        data = read_columns(os.path.join(folder, "psrr_response.txt"), 6)
+        worst = printed(os.path.join(folder, "command.log"), "psrr_db")
+        for offset, label, style in ((0, "no carrier", "-"), (3, "top level", "--")):
+            response = 20 * np.log10(np.hypot(data[:, offset + 1], data[:, offset + 2]))
+            axis.semilogx(data[:, offset], response, style,
+                          label=f"{corner}, {label}, {view(folder)}, worst {worst:.1f} dB" if offset == 0
+                          else f"{corner}, {label}")
+    axis.axhline(-20, color="k", linewidth=0.8)
+    axis.set_xlim(1e6, 1e9)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("outp - outn per volt of vdd (dB)")
+    axis.set_title("Supply ripple to the differential output", fontsize=9)
+    axis.grid(which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    save(figure, target)
+
+
 # NOISE
 
 def plot_noise(root, target):
@@ -210,7 +233,7 @@ def plot_staircase(folders, target):
 
 def plot_layout(target):
     pictures = [(plt.imread(os.path.join(ROOT, "layout", f"{cell}.png")), title) for cell, title in
-                (("detector", "detector, 99.1 x 18.8 um"), ("tia", "tia, 19.7 x 17.4 um"))]
+                (("detector", "detector, 99.1 x 18.8 um"), ("tia", "tia, 19.7 x 46.3 um"))]
     ratios = [image.shape[1] / image.shape[0] for image, _ in pictures]
     figure, axes = plt.subplots(1, 2, figsize=(8, 8 / sum(ratios) + 0.4), width_ratios=ratios,
                                 layout="constrained")
@@ -244,13 +267,14 @@ def detector_figures(root):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="doc/plots.py", description="datasheet plots from signoff run folders")
     parser.add_argument("runs", nargs="?", default="build/records/datasheet",
-                        help="folder of the eye, ac, trim and model runs")
+                        help="folder of the eye, ac, psrr, trim and model runs")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
 
     try:
         plot_eye(args.runs, os.path.join(args.out, "eye.png"))
         plot_response(args.runs, os.path.join(args.out, "response.png"))
+        plot_psrr(args.runs, os.path.join(args.out, "psrr.png"))
         plot_noise(args.runs, os.path.join(args.out, "noise.png"))
         plot_offset(args.runs, os.path.join(args.out, "offset.png"))
         plot_layout(os.path.join(args.out, "layout.png"))

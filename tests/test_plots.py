@@ -57,3 +57,29 @@ def test_offset_log_without_figure(tmp_path):
 
 def test_missing_runs_fail(tmp_path):
     assert plots.main([str(tmp_path), "--out", str(tmp_path)]) == 1
+
+
+def psrr_run(tmp_path, corner, rows):
+    folder = tmp_path / "psrr" / "spec" / "psrr" / corner
+    folder.mkdir(parents=True)
+    (folder / "psrr_response.txt").write_text("\n".join(rows) + "\n")
+    (folder / "command.log").write_text("psrr_db = -21.5\n")
+    (folder / "cells.spice").write_text("* tia, extracted by Magic\n")
+    return folder
+
+
+def test_psrr_plot(tmp_path):
+    rows = [f"{frequency:g} 0.01 0.02 {frequency:g} 0.03 -0.01" for frequency in (1e6, 1e7, 1e8, 1e9)]
+    for corner in plots.CORNERS:
+        psrr_run(tmp_path, corner, rows)
+    target = tmp_path / "psrr.png"
+    plots.plot_psrr(str(tmp_path), str(target))
+    assert 0 < target.stat().st_size < 100_000
+
+
+def test_psrr_one_operating_point(tmp_path):
+    rows = [f"{frequency:g} 0.01 0.02" for frequency in (1e6, 1e7, 1e8, 1e9)]
+    for corner in plots.CORNERS:
+        psrr_run(tmp_path, corner, rows)
+    with pytest.raises(ValueError):
+        plots.plot_psrr(str(tmp_path), str(tmp_path / "psrr.png"))
