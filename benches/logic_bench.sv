@@ -314,8 +314,15 @@ module search_loop #(
 
       kind = index % 4;
       if (kind == 3) begin
-        repeat (1 + $unsigned($random(seed)) % SEARCH_BITS) @(posedge strobe);
-        if (index % 8 == 7) @(negedge strobe);
+        // A search that gives fewer strobes must not hang the bench.
+        fork
+          begin
+            repeat (1 + $unsigned($random(seed)) % SEARCH_BITS) @(posedge strobe);
+            if (index % 8 == 7) @(negedge strobe);
+          end
+          repeat (TIMEOUT_CYCLES) @(posedge clk);
+        join_any
+        disable fork;
       end else begin
         run_ps = $unsigned($random(seed)) % ((SEARCH_CYCLES + 8) * 10000);
         #(run_ps);

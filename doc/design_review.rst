@@ -271,3 +271,98 @@ from the schematic or the extracted core.
      - ``model`` at every corner in CI: no symbol error in the 4,007 decoded
        PRBS7 symbols. The plain PRBS15 run gives 28 to 30 errors at every
        corner and gates nothing. ``make test`` runs the requirement's tests.
+
+Reading of the fourth revision
+------------------------------
+
+The fourth revision goes beyond the specification with supply rejection, a
+power-down input and a current-steering trim DAC. DR22 to DR25 came from the
+built design and DR26 to DR30 from one independent reading of the revision.
+Figures name their run. The CI run is the clean-clone ``.ci/run`` of this
+revision, with the detector and TIA extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR22
+     - With AC on the supply the output carried the ripple at -1.8 dB at tt
+       and +0.1 dB at ``ss_hot``, flat from 10 MHz to 1 GHz, since the
+       reference returns to vss and the TIA output carries about 0.3 of the
+       ripple.
+     - every eye row in a real supply
+     - The low-pass returns its capacitor to a tap in RF, which carries the
+       output's share of the ripple and little signal. 96 fF from outn cancel
+       the converter's ref input on the tap, 20 fF go from the tap to vdd, and
+       10 pF hold the replica feed's gate to vdd. The trim DAC's switch
+       drivers sit on a filtered rail. No standing current is added.
+     - ``psrr`` row at every corner in CI. The design notes give the attempts.
+   * - DR23
+     - A held-out draw gave one ``trim`` run at ``ss_hot`` whose operating
+       point failed at a DAC ladder node.
+     - sign-off reliability
+     - On the first DAC every operating point of draw 4 needed gmin stepping
+       and 29 of 200 warned of a singular matrix at DAC nodes. The
+       current-steering DAC has no amplifier and no floating compensation
+       node.
+     - ``make operating-point``, draws 4 and 5 of 40 seeds at every corner
+       (README).
+   * - DR24
+     - CI took 41 minutes, with ``function`` started 10 minutes in.
+     - the 30-minute aim
+     - The locked rows list ``function`` first. The current-steering DAC
+       cuts the cost of a time point (a ``function`` run at tt took 16 min
+       against 24.8 min), and the extracted TIA's header is drawn in 20
+       fingers.
+     - The CI time and the CPU time of each bench in the README.
+   * - DR25
+     - The power row had 3% left, 12.61 mW against 13 mW.
+     - ``power``
+     - Nothing added draws standing current. The DAC draws 0.43 mA in place
+       of 0.64 mA.
+     - ``function`` at tt in CI, and the split by block from ``powerdown``.
+   * - DR26
+     - A capacitor ratio cannot follow the TIA's supply share, whose zero near
+       2 GHz and spread over the corners left -17 dB at best at ``ss_hot``.
+     - the supply-rejection budget
+     - The return follows the tap, whose share tracks the TIA output at every
+       corner. The ``psrr`` bench measures the top level's collector current
+       at the corner with the model's detector deck and injects it, since the
+       ``ac`` bench's 4.1 Ic0 overstates it at the slow corners.
+     - ``psrr`` at both operating points and every corner in CI.
+   * - DR27
+     - A held reference would be lost on wake-up, since the TIA output falls
+       about 0.1 V before Ic0 returns.
+     - the plan's hold and ``filter_corner_low``
+     - The low-pass keeps no switch and re-acquires within the wake-up time.
+       The bias discharges the replica's node in power-down so that its
+       start-up acts on wake.
+     - ``wake`` row at every corner in CI.
+   * - DR28
+     - ``pd`` during the search left the code at 0 or 63.
+     - the offset row in use
+     - ``pd`` sets the first flop of a two-flop synchroniser at once. The
+       search parks with its strobe low a cycle before its clock stops, a flop
+       set by ``pd`` blocks any strobe until it wakes, an unfinished search
+       restarts with the full wait and a finished one keeps its code.
+     - ``logic`` bench in CI: seeded pulses, glitches shorter than a cycle,
+       one-cycle pulses and edges on a strobe, 480 power-downs.
+   * - DR29
+     - The search stayed clocked in power-down, about 29 uA by estimate.
+     - standby current
+     - The search gates its own clock with ``sg13g2_lgcp_1``. The flow bench
+       prints the power-down current from OpenSTA's power report at the fast
+       corner with the free clock running.
+     - ``flow`` in CI prints ``logic_powerdown_ua`` beside the analog
+       ``standby`` row.
+   * - DR30
+     - Listing ``function`` first leaves CI near 35 minutes.
+     - the CI budget
+     - The current-steering DAC and the smaller extracted TIA cut the cost of
+       a time point. The planted faults stay on short benches.
+     - The CI time in the README.

@@ -23,6 +23,7 @@ comparator and bias are simulated from their schematics in every view.
 | `done` | input | from `offset_search`, adds the DAC's half LSB once the search ends |
 | `strobe` | input | comparator clock from `offset_search` |
 | `decision` | output | 1 when `outp` is above `outn` |
+| `pd` | input | power-down, high turns every analog block off |
 
 `offset_search` has these pins:
 
@@ -30,6 +31,7 @@ comparator and bias are simulated from their schematics in every view.
 |---|---|---|
 | `clk` | input | 100 MHz, through a kit buffer |
 | `rst_n` | input | low holds the code at 32 and `done` low |
+| `pd` | input | power-down, the IP's `pd`, asynchronous |
 | `decision` | input | from the comparator |
 | `code[5:0]` | output | trim code, to `code5` to `code0` through kit buffers |
 | `strobe` | output | comparator clock |
