@@ -640,3 +640,25 @@ the 200 operating points converged, but every one needed gmin stepping and 29
 warned of a singular matrix at a DAC ladder or compensation node first
 (``operating_point`` deck, schematic). The current-steering DAC has no
 amplifier and no floating compensation node.
+
+CI time with the new circuit
+----------------------------
+
+The current-steering DAC cut a schematic ``function`` run at tt from 24.8 to
+16.0 minutes, alone on a loaded machine, but in the clean-clone CI run of
+revision e86eb10 the five ``function`` runs took 24.4 to 26.0 minutes each, as
+before, and the whole run 37 min 40 s. The extracted TIA now holds its supply
+switch. Its first layout, 50 fingers of 10 um, added 50 PMOS devices to every
+simulation, and the second draws it in 20 fingers of 25 um. A trial of
+ngspice's KLU solver on one ``trim`` run took 48 s against 46 s and warned of
+singular matrices at the start, so it was not taken. We have not yet measured
+which part of the circuit sets the time of a ``function`` time point.
+
+Logic bench hung under the planted fault
+----------------------------------------
+
+The power-down test waited for a given strobe with no bound. The planted logic
+fault ends the search after five strobes, so a wait for the sixth never ended,
+and the first clean-clone CI run of the revision could not count the fault as
+caught. The wait now ends after the search's time-out as well, and the fault
+gives 19,706 failures in Icarus.

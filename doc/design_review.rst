@@ -310,16 +310,18 @@ revision, with the detector and TIA extracted.
        and 29 of 200 warned of a singular matrix at DAC nodes. The
        current-steering DAC has no amplifier and no floating compensation
        node.
-     - ``make operating-point``, draws 4 and 5 of 40 seeds at every corner
-       (README).
+     - ``make operating-point``, draws 4 and 5 of 40 seeds at every corner:
+       400 of 400 runs finished, each after gmin stepping (README).
    * - DR24
      - CI took 41 minutes, with ``function`` started 10 minutes in.
      - the 30-minute aim
      - The locked rows list ``function`` first. The current-steering DAC
-       cuts the cost of a time point (a ``function`` run at tt took 16 min
-       against 24.8 min), and the extracted TIA's header is drawn in 20
-       fingers.
-     - The CI time and the CPU time of each bench in the README.
+       cuts the cost of a time point (a schematic ``function`` run at tt
+       took 16 min against 24.8 min), and the extracted TIA's switch is drawn
+       in 20 fingers.
+     - The clean-clone CI run took 37 min 40 s and 238 CPU minutes, since
+       ``function`` still takes 24 to 26 min in CI. Missed, and on the
+       pending list.
    * - DR25
      - The power row had 3% left, 12.61 mW against 13 mW.
      - ``power``
@@ -365,4 +367,4 @@ revision, with the detector and TIA extracted.
      - the CI budget
      - The current-steering DAC and the smaller extracted TIA cut the cost of
        a time point. The planted faults stay on short benches.
-     - The CI time in the README.
+     - The CI time in the README: 37 min 40 s, missed.
