@@ -234,9 +234,8 @@ def plot_staircase(folders, target):
 def plot_layout(target):
     pictures = [(plt.imread(os.path.join(ROOT, "layout", f"{cell}.png")), title) for cell, title in
                 (("detector", "detector, 99.1 x 18.8 um"), ("tia", "tia, 19.7 x 46.3 um"))]
-    ratios = [image.shape[1] / image.shape[0] for image, _ in pictures]
-    figure, axes = plt.subplots(1, 2, figsize=(8, 8 / sum(ratios) + 0.4), width_ratios=ratios,
-                                layout="constrained")
+    # The detector is long and the TIA tall, so each gets a fixed share of the width.
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), width_ratios=[3, 1], layout="constrained")
     for axis, (image, title) in zip(axes, pictures):
         axis.imshow(image, interpolation="antialiased")
         axis.set_title(title, fontsize=9)
