@@ -275,14 +275,14 @@ C {lab_pin.sym} -20 4520 2 0 {name=l_mrepoff_g lab=pdb}
 C {lab_pin.sym} 20 4490 0 0 {name=l_mrepoff_s lab=vdd}
 C {lab_pin.sym} 20 4520 0 0 {name=l_mrepoff_b lab=vdd}
 T {turns the replica feed off, Ic0 goes to zero.
-Wider than MCOREOFF for the 8 pF on g} 60 4460 0 0 0.15 0.15 {}
+Wider than MCOREOFF for the 12 pF on g} 60 4460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 4520 0 0 {name=MREPSTARTENABLE w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 4490 0 0 {name=l_mrepstartenable_d lab=sre}
 C {lab_pin.sym} 340 4520 2 0 {name=l_mrepstartenable_g lab=pdb}
 C {lab_pin.sym} 380 4550 0 0 {name=l_mrepstartenable_s lab=vss}
 C {lab_pin.sym} 380 4520 0 0 {name=l_mrepstartenable_b lab=vss}
 T {replica start-up off in power-down, acts as soon as pd falls.
-Twice MREPSTART's width} 420 4460 0 0 0.15 0.15 {}
+2u at 0.13 um, well over MREPSTART's 4u at 0.5 um} 420 4460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 4520 0 0 {name=MNBIASOFF w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 4490 0 0 {name=l_mnbiasoff_d lab=nbias}
 C {lab_pin.sym} 700 4520 2 0 {name=l_mnbiasoff_g lab=pd}

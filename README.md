@@ -110,8 +110,8 @@ it). It judges the complex differential output per volt at `vdd` from 1 MHz to 1
 | ff_cold | -22.00 | -22.77 | -22.00 at 1 GHz |
 | ff_hot | -22.91 | -23.97 | -22.91 at 1 GHz |
 
-Before the change the output carried the ripple at +2.0 dB at tt and +5.7 dB at ss_cold. The design notes give
-the attempts.
+Before the change the output carried the ripple at +2.0 dB at tt and +5.7 dB at ss_cold (`psrr` on the earlier
+circuit, schematic). The design notes give the attempts.
 
 ### Power-down
 
