@@ -5,7 +5,7 @@ Vilrect source to base gain of the balun at 127 GHz, no carrier
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 venvelope envelope 0 dc 0
-xdut vdd 0 inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd vilrect
+xdut vdd 0 inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd acquire vilrect
 cloadp outp 0 50f
 cloadn outn 0 50f
 rcode5 vdd code5 1k
@@ -17,6 +17,7 @@ rcode0 code0 0 1k
 rdone vdd done 1k
 rstrobe strobe 0 1k
 rpd pd 0 1k
+racquire acquire 0 1k
 cdecision decision 0 5f
 
 .option num_threads=1

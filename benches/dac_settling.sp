@@ -10,8 +10,9 @@ Vilrect trim DAC settling after a code change, whole circuit, no carrier
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 venvelope envelope 0 dc 0
-xdut vdd 0 inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd vilrect
+xdut vdd 0 inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd acquire vilrect
 rpd pd 0 1k
+racquire acquire 0 1k
 cloadp outp 0 50f
 cloadn outn 0 50f
 

@@ -19,8 +19,9 @@ vsupply supply 0 pwl(0 0 10n {vdd})
 rsupply supply vdd 0.2
 vreset reset_source 0 pwl(0 0 100n 0 100.1n {vdd})
 rreset reset_source reset_n 1k
-xdut vdd 0 inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd vilrect
+xdut vdd 0 inp inn vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd acquire vilrect
 rpd pd 0 1k
+racquire acquire 0 1k
 cloadp outp 0 50f
 cloadn outn 0 50f
 

@@ -5,9 +5,9 @@ Vilrect model, low-pass: R, C and corner at the TIA's no-carrier output
 * The second copy holds its output 10 mV below the input, so that its
 * current gives R at the working voltage of the rhigh resistor.
 vin in 0 dc {tout_v} ac 1
-xlowpass in out 0 0 0 0 lowpass
+xlowpass in out 0 0 0 0 0 lowpass
 cwire_ref out 0 4f
-xheld in held 0 0 0 0 lowpass
+xheld in held 0 0 0 0 0 lowpass
 vheld held 0 dc {tout_v - 10m}
 
 .option num_threads=1

@@ -9,7 +9,7 @@ rsupply supply vdd 0.2
 xdetector inp inn col rep 0 detector
 xtia vdd 0 col tout feedback pd tap tia
 vdetector feedback col dc 0
-xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd tap baseband
+xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd tap acquire baseband
 iin 0 col dc 0 ac 1
 venvelope envelope 0 dc 0
 cloadp outp 0 50f
@@ -26,6 +26,7 @@ rcode0 code0 0 1k
 rdone high done 1k
 rstrobe strobe 0 1k
 rpd pd 0 1k
+racquire acquire 0 1k
 cdecision decision 0 5f
 
 .option num_threads=1

@@ -53,6 +53,7 @@ cdecision decision 0 5f
 .param tafter=2u
 vpd pd_source 0 pwl(0 0 {tdown} 0 {tdown+50p} {vdd} {tup} {vdd} {tup+50p} 0)
 rpd pd_source pd 1k
+racquire acquire 0 1k
 .csparam tpulse={tpulse}
 .csparam tdown={tdown}
 .csparam tup={tup}

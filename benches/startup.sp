@@ -10,7 +10,7 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.2
 xdetector inp inn col rep 0 detector
 xtia vdd 0 col tout feedback pd tap tia
-xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd tap baseband
+xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd tap acquire baseband
 vdetector feedback col dc 0
 venvelope envelope 0 dc 0
 cloadp outp 0 50f
@@ -26,6 +26,7 @@ rcode0 code0 0 1k
 rdone done 0 1k
 rstrobe strobe 0 1k
 rpd pd 0 1k
+racquire acquire 0 1k
 cdecision decision 0 5f
 
 * The ramp time as a voltage, for the control section to read.

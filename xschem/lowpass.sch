@@ -17,6 +17,7 @@ C {iopin.sym} -200 -20 0 0 {name=p3 lab=return}
 C {iopin.sym} -200 20 0 0 {name=p5 lab=outn}
 C {iopin.sym} -200 60 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 100 0 0 {name=p4 lab=vss}
+C {iopin.sym} -200 140 0 0 {name=p7 lab=acquire}
 C {sg13g2_pr/rhigh.sym} 40 -60 0 0 {name=R1 w=2e-6 l=2.77e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 -90 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 40 -30 0 0 {name=l2 sig_type=std_logic lab=out}
