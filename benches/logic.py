@@ -4,7 +4,11 @@ import subprocess
 
 from decks import run_bench
 
-SOURCES = ["rtl/offset_search.sv", "benches/clock_gate_model.sv", "benches/logic_bench.sv"]
+CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
+# The kit's cells need its primitives beside them. Icarus prints a 'sorry' for
+# each edge path with ifnone and compiles the cells without those paths.
+SOURCES = ["rtl/offset_search.sv", "benches/logic_bench.sv",
+           os.path.join(CELLS, "sg13g2_stdcell.v"), os.path.join(CELLS, "sg13g2_udp.v")]
 
 
 def main():
@@ -12,6 +16,9 @@ def main():
     program = os.path.join(folder, "logic_bench.vvp")
 
     # COMPILE
+    for source in SOURCES:
+        if not os.path.isfile(source):
+            raise OSError(f"missing source {source}")
     result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", program, *SOURCES],
                             capture_output=True, text=True)
     with open(os.path.join(folder, "compile.log"), "w") as file:
