@@ -18,8 +18,10 @@ cloadn outn 0 50f
 
 * CODE SOURCES AND BUFFERS
 * Each input is a step source for the transient in series with a source that
-* follows the code index, which stays at zero until the static sweep.
+* follows the code index, which stays at zero until the static sweep. Index 64
+* is code 32 with done high, so one sweep gives every static figure.
 .func bit(index, weight) {floor(index/weight + 0.01) - 2*floor(index/(2*weight) + 0.01)}
+.func swept_code(index) {index*(1 - u(index - 63.5)) + 32*u(index - 63.5)}
 vindex index 0 0
 vbit5 bit5_step 0 {vdd}
 vbit4 bit4_step 0 pwl(0 0 150n 0 150.05n {vdd} 1150n {vdd} 1150.05n 0)
@@ -29,19 +31,20 @@ vbit1 bit1_step 0 0
 vbit0 bit0_step 0 pwl(0 0 350n 0 350.05n {vdd} 950n {vdd} 950.05n 0)
 vdone_step done_step 0 0
 vlow low_source 0 0
-bbit5 bit5_source bit5_step v={vdd}*bit(v(index), 32)
-bbit4 bit4_source bit4_step v={vdd}*bit(v(index), 16)
-bbit3 bit3_source bit3_step v={vdd}*bit(v(index), 8)
-bbit2 bit2_source bit2_step v={vdd}*bit(v(index), 4)
-bbit1 bit1_source bit1_step v={vdd}*bit(v(index), 2)
-bbit0 bit0_source bit0_step v={vdd}*bit(v(index), 1)
+bbit5 bit5_source bit5_step v={vdd}*bit(swept_code(v(index)), 32)
+bbit4 bit4_source bit4_step v={vdd}*bit(swept_code(v(index)), 16)
+bbit3 bit3_source bit3_step v={vdd}*bit(swept_code(v(index)), 8)
+bbit2 bit2_source bit2_step v={vdd}*bit(swept_code(v(index)), 4)
+bbit1 bit1_source bit1_step v={vdd}*bit(swept_code(v(index)), 2)
+bbit0 bit0_source bit0_step v={vdd}*bit(swept_code(v(index)), 1)
 rbit5 bit5_source bit5_in 1k
 rbit4 bit4_source bit4_in 1k
 rbit3 bit3_source bit3_in 1k
 rbit2 bit2_source bit2_in 1k
 rbit1 bit1_source bit1_in 1k
 rbit0 bit0_source bit0_in 1k
-rdone done_step done_in 1k
+bdone done_source done_step v={vdd}*u(v(index) - 63.5)
+rdone done_source done_in 1k
 rlow low_source low_in 1k
 xbuffer5 code5 bit5_in vdd 0 sg13g2_buf_1
 xbuffer4 code4 bit4_in vdd 0 sg13g2_buf_1
@@ -64,9 +67,9 @@ save v(outp) v(outn) v(vdd)
 * The sweep runs first: after a transient the HBTs' thermal nodes start the
 * sweep from a state that left the DAC's diode off.
 alter vbit5 dc = 0
-dc vindex 0 63 1
+dc vindex 0 64 1
 let vstatic = v(outp) - v(outn)
-if length(vstatic) ne 64
+if length(vstatic) ne 65
   echo "static sweep failed"
 else
   let lsb = (vstatic[63] - vstatic[0])/63
@@ -78,7 +81,7 @@ else
   let dac_dnl_min_lsb = vecmin(steps)/lsb - 1
   let dac_dnl_max_lsb = vecmax(steps)/lsb - 1
   let dac_monotonic = vecmin(steps) gt 0
-  let zero = vstatic[32]
+  let dac_done_lsb = (vstatic[64] - vstatic[32])/lsb
   echo "dac_lsb_mv = $&dac_lsb_mv"
   echo "dac_range_low_mv = $&dac_range_low_mv"
   echo "dac_range_high_mv = $&dac_range_high_mv"
@@ -86,16 +89,9 @@ else
   echo "dac_dnl_min_lsb = $&dac_dnl_min_lsb"
   echo "dac_dnl_max_lsb = $&dac_dnl_max_lsb"
   echo "dac_monotonic = $&dac_monotonic"
-  alter vindex dc = 32
-  alter vdone_step dc = $&high
-  op
-  let with_done = v(outp) - v(outn)
-  setplot dc1
-  let dac_done_lsb = (op1.with_done - zero)/lsb
   echo "dac_done_lsb = $&dac_done_lsb"
 end
 alter vindex dc = 0
-alter vdone_step dc = 0
 alter vbit5 dc = $&high
 
 tran 0.2n 1350n
