@@ -2,8 +2,8 @@
 * writes each block's parameters into model_parameters.inc. Node amplitude
 * carries the carrier level at the bases, not the carrier itself.
 ndetector amplitude col detector_model
-ntia col tout tia_model
-nlowpass tout ref lowpass_model
+ntia col tout tap tia_model
+nlowpass tout ref tap lowpass_model
 nconverter tout ref trim outp outn converter_model
 ntrim high low low low low low high trim trim_dac_model
 vhigh high 0 dc {vdd}

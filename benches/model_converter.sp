@@ -5,7 +5,7 @@ Vilrect model, converter: gain and output pole with its load, and the trim DAC's
 * Both inputs sit at the TIA's no-carrier output. The load is the assembly's:
 * 50 fF a side, the comparator, the trim DAC and the estimated wires.
 vsupply vdd 0 {vdd}
-vsig sig 0 dc {tout_v} ac 1
+vsig sig 0 dc {tout_v} ac 1 pulse({tout_v} {tout_v} 0 20p 20p 10n 20n)
 vref ref 0 dc {tout_v}
 xconverter vdd 0 sig ref nbias outp outn converter
 xtrim vdd 0 nbias code5 code4 code3 code2 code1 code0 done outp outn trim_dac
@@ -52,13 +52,41 @@ echo "converter_gain = $&converter_gain"
 echo "converter_pole_ghz = $&converter_pole_ghz"
 
 * LARGE SIGNAL
-* The input sweeps over the range that the level staircase spans, with the
-* reference held.
-let low = $input - 0.06
-let high_input = $input + 0.06
+* The input sweeps beyond the range that the level staircase spans
+* (61 mV at ff_cold), with the reference held.
+let low = $input - 0.1
+let high_input = $input + 0.1
 dc vsig $&low $&high_input 1m
 let vout = v(outp) - v(outn)
 wrdata converter_dc.txt vout
+
+* AT THE STAIRCASE'S RATE
+* A step from the operating point, held 0.75 ns as a staircase level is,
+* averaged over the same window. The pair's gain creeps on for some ns
+* after a step, and its compression differs from the DC curve's, so the
+* model takes its shape from these. The step of +20 mV runs on to give the
+* creep.
+op
+let balance = v(outp) - v(outn)
+set balance = "$&balance"
+foreach step -0.08 -0.06 -0.04 -0.02 0.02 0.04 0.06 0.08
+  let top = $input + $step
+  alter @vsig[pulse] = [ $input $&top 0 20p 20p 10n 20n ]
+  tran 2p 0.75n 0 5p
+  let vout = v(outp) - v(outn) - $balance
+  meas tran held avg vout from=0.4n to=0.75n
+  echo "converter_step $step $&held"
+end
+let top = $input + 0.02
+alter @vsig[pulse] = [ $input $&top 0 20p 20p 10n 20n ]
+tran 2p 3n 0 5p
+let vout = v(outp) - v(outn) - $balance
+meas tran early avg vout from=0.4n to=0.75n
+meas tran late avg vout from=2.65n to=3n
+let converter_early_mv = early*1000
+let converter_late_mv = late*1000
+echo "converter_early_mv = $&converter_early_mv"
+echo "converter_late_mv = $&converter_late_mv"
 
 * TRIM DAC
 * Code 32 with done low is the zero, codes 0 and 63 give the LSB. Each

@@ -1,24 +1,41 @@
-Vilrect model, detector: Ic0 and the mean collector current at the four levels through the balun
+Vilrect model, detector: Ic0 and the mean collector current at the four levels through the balun, into the TIA
 .include $ROOT/spice/vilrect.spice
 .include $ROOT/benches/balun.inc
-.include model_operating_point.inc
 
-* The collector is held at its no-carrier voltage in the whole circuit, and
-* the bias cell feeds the replica and the balun's centre tap. The carrier
-* steps through the four levels every 400 ps.
-vsupply vdd 0 {vdd}
+* The collector is the TIA's input, as in the whole circuit, and a probe in
+* the TIA loop reads the detector current. A collector held at its
+* no-carrier voltage by a source gave a top step 1.2% larger at tt. The
+* carrier steps through the four levels every 400 ps.
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
 xdetector inp inn col rep 0 detector
-xbias vdd 0 nbias pbias rep vbias pd bias
-rpd pd 0 1k
-vcol col 0 dc {collector_v}
+xtia vdd 0 col tout feedback pd tap tia
+vcol feedback col dc 0
+xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd tap acquire baseband
+cloadp outp 0 50f
+cloadn outn 0 50f
 .param a0=0 a1=0 a2=0 a3=0
 venvelope envelope 0 pwl(0 {a0} 400p {a0} 410p {a1} 800p {a1} 810p {a2} 1200p {a2} 1210p {a3} 1600p {a3})
+
+* CODE 32, SEARCH DONE, STROBE LOW, POWERED UP
+vhigh high 0 {vdd}
+rcode5 high code5 1k
+rcode4 code4 0 1k
+rcode3 code3 0 1k
+rcode2 code2 0 1k
+rcode1 code1 0 1k
+rcode0 code0 0 1k
+rdone high done 1k
+rstrobe strobe 0 1k
+rpd pd 0 1k
+racquire acquire 0 1k
+cdecision decision 0 5f
 
 .option method=trap reltol=1e-4 num_threads=1
 .control
 save i(vcol) v(inp) v(inn)
 op
-let ic0_ua = -i(vcol)/2*1e6
+let ic0_ua = i(vcol)/2*1e6
 echo "ic0_ua = $&ic0_ua"
 
 * The AC gain of the balun sets the source amplitudes near the levels. The
@@ -40,7 +57,7 @@ alterparam a3 = $a3v
 reset
 tran 0.2p 1600p 0 0.4p
 * Means over 30 carrier periods at the end of each level
-let icol = -i(vcol)
+let icol = i(vcol)
 meas tran i0 avg icol from=163.78p to=400p
 meas tran i1 avg icol from=563.78p to=800p
 meas tran i2 avg icol from=963.78p to=1200p

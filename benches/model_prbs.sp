@@ -7,10 +7,12 @@ Vilrect model, long PAM-4 pattern from the settled reference
 .tran 1p {tstop} 0 10p
 
 .control
-save v(outp) v(outn) v(ref)
+save v(outp) v(outn) v(ref) v(tap)
 run
 let vout = v(outp) - v(outn)
 wrdata prbs_output.txt vout
-wrdata prbs_reference.txt v(ref)
+* The capacitor's voltage, since the tap under it moves with the data
+let held = v(ref) - v(tap)
+wrdata prbs_reference.txt held
 .endc
 .end

@@ -11,6 +11,8 @@ xtia vdd 0 col tout feedback pd tap tia
 vdetector feedback col dc 0
 xbaseband vdd 0 tout rep vbias outp outn code5 code4 code3 code2 code1 code0 done strobe decision pd tap acquire baseband
 iin 0 col dc 0 ac 1
+iout 0 tout dc 0 ac 0
+itap 0 tap dc 0 ac 0
 venvelope envelope 0 dc 0
 cloadp outp 0 50f
 cloadn outn 0 50f
@@ -36,9 +38,11 @@ op
 let ic0_ua = i(vdetector)/2*1e6
 let collector_v = v(col)
 let tout_v = v(tout)
+let tap_v = v(tap)
 echo "ic0_ua = $&ic0_ua"
 echo "collector_v = $&collector_v"
 echo "tout_v = $&tout_v"
+echo "tap_v = $&tap_v"
 
 * LARGE SIGNAL
 * The detector draws up to 0.61 mA more at the top level (ff_cold).
@@ -57,5 +61,27 @@ let tia_zt_ohm = 10^(zt_db/20)
 let tia_pole_ghz = pole/1e9
 echo "tia_zt_ohm = $&tia_zt_ohm"
 echo "tia_pole_ghz = $&tia_pole_ghz"
+
+* OUTPUT AND TAP RESISTANCES
+* A current into the output, then into the tap, at 1 MHz, where the
+* low-pass's 8 pF is 20 kohm and its branch between the two moves the real
+* parts by 0.1%. The low-pass sees the loop from the output to the tap, whose
+* resistance is the sum of the two less the two transfer terms.
+alter iin acmag = 0
+alter iout acmag = 1
+ac lin 1 1e6 1e6
+let z11 = real(v(tout))
+let z21 = real(v(tap))
+set z11 = "$&z11"
+set z21 = "$&z21"
+alter iout acmag = 0
+alter itap acmag = 1
+ac lin 1 1e6 1e6
+let tia_rout_ohm = $z11
+let tia_rtap_alone_ohm = real(v(tap))
+let tia_rloop_ohm = $z11 + real(v(tap)) - $z21 - real(v(tout))
+echo "tia_rout_ohm = $&tia_rout_ohm"
+echo "tia_rtap_alone_ohm = $&tia_rtap_alone_ohm"
+echo "tia_rloop_ohm = $&tia_rloop_ohm"
 .endc
 .end

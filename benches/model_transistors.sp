@@ -8,7 +8,7 @@ vsym sym 0 dc 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(tout) v(tap) v(xbaseband.ref) v(inp) v(inn)
+save v(outp) v(outn) v(tout) v(tap) v(xbaseband.ref) v(inp) v(inn) i(vdetector)
 
 * SOURCE AMPLITUDES
 * The model is given the levels that the bases see in this run, so one pass
@@ -81,5 +81,28 @@ echo "stair_step_01_mv = $&stair_step_01_mv"
 echo "stair_step_12_mv = $&stair_step_12_mv"
 echo "stair_step_23_mv = $&stair_step_23_mv"
 echo "stair_step_min_mv = $&stair_step_min_mv"
+
+* BLOCKS AT EACH LEVEL
+* The probe in the TIA loop carries the detector's mean current.
+meas tran idetector0 avg i(vdetector) from=0.4n to=0.75n
+meas tran idetector1 avg i(vdetector) from=1.15n to=1.5n
+meas tran idetector2 avg i(vdetector) from=1.9n to=2.25n
+meas tran idetector3 avg i(vdetector) from=2.65n to=3n
+let detector_current_0_ua = idetector0*1e6
+let detector_current_1_ua = idetector1*1e6
+let detector_current_2_ua = idetector2*1e6
+let detector_current_3_ua = idetector3*1e6
+let tia_difference_0_mv = (tout0 - tia_tap0)*1000
+let tia_difference_1_mv = (tout1 - tia_tap1)*1000
+let tia_difference_2_mv = (tout2 - tia_tap2)*1000
+let tia_difference_3_mv = (tout3 - tia_tap3)*1000
+echo "detector_current_0_ua = $&detector_current_0_ua"
+echo "detector_current_1_ua = $&detector_current_1_ua"
+echo "detector_current_2_ua = $&detector_current_2_ua"
+echo "detector_current_3_ua = $&detector_current_3_ua"
+echo "tia_difference_0_mv = $&tia_difference_0_mv"
+echo "tia_difference_1_mv = $&tia_difference_1_mv"
+echo "tia_difference_2_mv = $&tia_difference_2_mv"
+echo "tia_difference_3_mv = $&tia_difference_3_mv"
 .endc
 .end

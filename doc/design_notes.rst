@@ -662,3 +662,129 @@ fault ends the search after five strobes, so a wait for the sixth never ended,
 and the first clean-clone CI run of the revision could not count the fault as
 caught. The wait now ends after the search's time-out as well, and the fault
 gives 19,706 failures in Icarus.
+
+Model agreement with the tap
+----------------------------
+
+Since the low-pass returned its capacitor to the TIA's tap, the model's
+smallest staircase step read 2 to 6% low at every corner. We compared the
+blocks inside the transistor staircase, whose deck now prints the detector's
+mean current and the TIA output less its tap at each level, with the same
+figures of the model. At tt and ``ff_cold`` the TIA's output less tap over the
+detector current agreed within 0.7%, and the converter's gain on the bottom
+step within 0.4%. The detector did not. Its block deck gave steps of 114.9,
+115.9 and 116.0 uA at tt, and one eta in ``2 Ic0 I0(eta A / Vt)`` gave 109.9,
+115.8 and 120.2 uA (193.6, 194.9, 195.2 against 181.3, 194.3, 205.2 uA at
+``ff_cold``). The model's bottom step was therefore its smallest and lay 4 to
+6% under the transistors' (``model``, extracted detector and TIA, before the
+change). Before the tap the TIA output's compression shrank the top steps of
+both, which hid most of this. The output less the tap is nearly linear.
+
+The steps are flatter than ``I0`` makes them, as if the rise of the mean
+current, up to 0.62 mA at the top level, lowered the junctions' bias across a
+series resistance. The model's detector now solves
+
+``i = 2 Ic0 I0(eta A / Vt) exp(-(i - 2 Ic0) R / Vt)``
+
+with eta and R fitted to the current at each of the four levels. It meets the
+block deck's steps within 0.3% at every corner, with eta 0.91 to 0.95 and R
+6.1 to 12.4 ohm (one eta alone had been 0.73 to 0.83). R is an effective
+resistance fitted at the corner, not one resistor of the layout. This alone
+brought the error to 0.31% at tt, 0.17% at ``ss_hot``, 1.29% at ``ss_cold``
+and 2.47% at ``ff_cold``. The block split then showed three smaller causes,
+now fixed.
+
+- The detector deck held the collector with a source. With the TIA as the
+  collector's load, as in the whole circuit, the top step at tt fell by 1.2%
+  (scratch deck, extracted detector and TIA). The deck now drives the TIA and
+  its next stages, and reads the current with a probe in the TIA loop.
+- The converter's gain was a tanh fitted to its DC curve, and the DC sweep
+  stopped at 60 mV where the staircase reaches 61 mV at ``ff_cold``. The pair
+  is driven from one side, and 0.5 ns after a step it compresses 2.5% at
+  -60 mV but only 0.7% at +60 mV (``ff_cold``). The staircase uses the positive
+  side. Its gain also creeps by 1.2 to 2.3% over about 1.7 ns after a step
+  (2.898 at DC, 2.861 at 183 MHz at ``ff_cold``). The deck now steps the input
+  from balance to eight values and holds each for 0.75 ns, as a staircase
+  level is held, and runs one step on to 3 ns. The model takes
+  ``gain (vsat tanh(v / vsat) + even v^2)`` from those steps and adds a share
+  of that which follows with one time constant (a share of 1.2 to 2.3%, 1.5
+  to 1.8 ns).
+- The TIA's Z_T at 300 MHz is read with the low-pass between the output and
+  the tap, which loads it by about 6%. The model's TIA now has an unloaded
+  Z_T and both port resistances, so it loads itself the same way (below).
+  The DC slope, with no load, lies 0.4 to 0.6% below the unloaded figure at
+  300 MHz and sets only the compression.
+
+The model's TIA gives the output and the tap as two ports. A current that
+leaves the output and returns at the tap, as the low-pass's does, sees 119 to
+143 ohm, nearly the upper part of RF alone. The collector node takes no
+current but the detector's, so none of it returns through the part below the
+tap. The output alone shows 16 to 27 ohm and the tap alone 48 to 79 ohm. The
+model takes the output's resistance and gives the tap the rest of the loop.
+With 150 ohm across the low-pass resistor in a scratch deck at tt, the
+transistors settle with a time constant of 2.197 ns and the model with 2.179
+ns, where the model before would have given about 1.13 ns. The loop alone
+gives 0.86 to 1.26 ns of the fast time constant with the 7.2 to 8.8 pF
+capacitor, so a switch for 2.5 ns needs Rsw in parallel with R at most 140 ohm
+at the slow corners.
+
+Results of ``model`` at each corner after the change (``signoff sim``,
+extracted detector and TIA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors
+     - model
+     - error
+     - eta, R
+     - loop, output
+   * - tt
+     - 42.47 mV
+     - 42.65 mV
+     - 0.41%
+     - 0.934, 8.5 ohm
+     - 130.7, 20.4 ohm
+   * - ss_hot
+     - 27.46
+     - 27.75
+     - 1.05%
+     - 0.911, 12.4
+     - 143.0, 27.5
+   * - ss_cold
+     - 51.11
+     - 51.20
+     - 0.16%
+     - 0.914, 10.6
+     - 142.0, 26.9
+   * - ff_cold
+     - 61.34
+     - 60.88
+     - 0.74%
+     - 0.955, 6.1
+     - 119.0, 15.8
+   * - ff_hot
+     - 34.62
+     - 34.70
+     - 0.23%
+     - 0.942, 6.6
+     - 119.5, 17.0
+
+The long PRBS7 run gives no symbol error at any corner. The bench takes 1.5 to
+1.9 CPU minutes a corner, against 1.0 before at tt and ``ff_cold``, since the
+detector deck now holds the TIA and the converter deck nine short transients.
+What remains is mostly the detector's bottom step, 0.3 to 0.8% above the
+staircase's. The deck's levels last 400 ps and the staircase's 0.75 ns, and a
+scratch detector deck with levels of 0.75 ns left 0.23% at tt, at more than
+twice the deck's time.
+
+Two failures on the way:
+
+- A grid over eta and R that narrowed around its least point lost the fit,
+  since the two trade against each other along a narrow valley. The fit now
+  takes the best eta for each R and narrows only R.
+- With the capacitor on the model's tap, the tap moves with the data through
+  its resistance, and the reference's wander read 0.18 step at tt in place of
+  0.10. The bench now takes the wander from the capacitor's voltage, as
+  before the tap.
