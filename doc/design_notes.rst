@@ -620,10 +620,18 @@ gone, so a flop set by pd blocks the strobe until the search wakes. A scratch
 copy without that block gave 46 failures (strobes in power-down), and one
 whose park did not clear the strobe 117.
 
-The kit's Verilog of ``sg13g2_lgcp_1`` does not compile in Icarus (edge paths
-with ifnone), and its latch takes timing-check delayed signals, so the benches
-simulate the search with a functional model of the cell. Synthesis maps the
-instance to the Liberty cell.
+The kit's Verilog of ``sg13g2_lgcp_1`` was first taken not to compile in
+Icarus (edge paths with ifnone), so the benches simulated the search with a
+functional model of the cell. It compiles once the kit's ``sg13g2_udp.v`` is
+given beside ``sg13g2_stdcell.v``: Icarus prints a 'sorry' for each edge path
+with ifnone, drops those paths and simulates the cells. Verilator builds the
+pair for ``d_cosim`` once its warning on specify blocks is off. The ``logic``
+bench and both co-simulation models now take the kit's cell, and the
+functional model is gone. The bench gave the same 0 failures in 10,887
+searches with either cell, and the planted logic fault 19,706 failures with
+the kit's (Icarus). A ``trim`` run at tt over 40 seeds through the new
+co-simulation model left 40 of 40 within 4 mV, from -3.09 to +1.55 mV
+(``signoff sim``, extracted detector and TIA).
 
 OpenSTA's power report crashed with a case analysis on the clock gate's
 output, so the flow bench stops the gated clock by disabling the gate's clock
@@ -788,3 +796,29 @@ Two failures on the way:
   its resistance, and the reference's wander read 0.18 step at tt in place of
   0.10. The bench now takes the wander from the capacitor's voltage, as
   before the tap.
+
+A record that stopped once in two runs
+--------------------------------------
+
+One ``dac_settling`` run at ``ff_hot`` stopped on an invalid expression in the
+line that gives the step of ``done`` (ngspice's 'RHS invalid'), and a rerun of
+the same deck passed. That line was the deck's only one that named plots. It
+ran an operating point with ``done`` high after the static sweep and took the
+difference of a vector in plot ``op1`` and one in plot ``dc1``. Each such
+operating point needed gmin stepping after a singular matrix at the tap, so an
+operating point that fails to converge leaves no plot ``op1``, and the
+reference is void. We did not see the stop again: five more runs of the old
+deck at ``ff_hot`` gave the same figures. Index 64 of the static sweep is now
+code 32 with ``done`` high, so one sweep gives every static figure and no line
+names a plot. The figures did not move, and ``dac-settling`` ran twice at every
+corner with no error.
+
+Start-up time steps
+-------------------
+
+The ``startup`` deck cut each run into 20,000 steps, 0.1 ns on the fast ramp,
+and each of its ten runs took about 80 s. With 5,000 steps the settling times
+moved by 1.6 ns at most (302.6 against 304.2 ns at tt), the worst stayed
+333.18 ns at ``ss_cold``, and the ten runs took 3.8 CPU minutes in place of
+about 13 (``signoff sim``, extracted detector and TIA).
+
