@@ -804,11 +804,11 @@ One ``dac_settling`` run at ``ff_hot`` stopped on an invalid expression in the
 line that gives the step of ``done`` (ngspice's 'RHS invalid'), and a rerun of
 the same deck passed. That line was the deck's only one that named plots. It
 ran an operating point with ``done`` high after the static sweep and took the
-difference of a vector in plot ``op1`` and one in plot ``dc1``. Each such
-operating point needed gmin stepping after a singular matrix at the tap, so an
-operating point that fails to converge leaves no plot ``op1``, and the
-reference is void. We did not see the stop again: five more runs of the old
-deck at ``ff_hot`` gave the same figures. Index 64 of the static sweep is now
+difference of a vector in plot ``op1`` and one in plot ``dc1``. That operating
+point needed gmin stepping, and the sweep before it warned of a singular
+matrix at the tap. An operating point that fails would leave no plot ``op1``
+and void the reference, which fits the stop, but we did not see the stop
+again: five more runs of the old deck at ``ff_hot`` gave the same figures. Index 64 of the static sweep is now
 code 32 with ``done`` high, so one sweep gives every static figure and no line
 names a plot. The figures did not move, and ``dac-settling`` ran twice at every
 corner with no error.
