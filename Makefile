@@ -107,6 +107,7 @@ records: $(RECORDS)
 
 crossed: all
 	$(RECORD) benches/design.toml ac stability startup trim --corner $(CROSSED) --samples 2
+	$(RECORD)/psrr benches/design.toml psrr --corner $(CROSSED),sf,fs
 
 # The eye runs only at the two crossings where the ratio and the step are at risk.
 crossed-eye: all
