@@ -662,3 +662,124 @@ fault ends the search after five strobes, so a wait for the sixth never ended,
 and the first clean-clone CI run of the revision could not count the fault as
 caught. The wait now ends after the search's time-out as well, and the fault
 gives 19,706 failures in Icarus.
+
+Supply rejection at the crossed corners
+---------------------------------------
+
+The ``psrr`` row met -20 dB at the five corners (-21.17 dB at ``ss_cold``)
+but missed it where transistors and passives part: -17.43 dB at
+``ff_passives_slow``, -17.65 at ``ss_cold_high`` and -19.40 at
+``tt_passives_slow``, all at 1 GHz. ``sf`` and ``fs`` gave -22.65 and
+-21.53 dB and the other three crossed corners -20.67 to -25.89 dB. ff
+transistors with wcs passives at 85 C gave -17.45 dB, and ss transistors with
+bcs passives at -20 C -19.12 dB at the top level (``psrr``, extracted
+detector and TIA).
+
+To find the path we split the supply of a scratch copy of the ``psrr`` deck
+into one source for each block (the TIA with its switch, the low-pass, the
+converter's loads, the DAC, the comparator, the bias and the code inputs)
+and ran AC on one at a time. The sum lies within 0.6 dB of the full deck,
+which shares the 0.2 ohm source. At 1 GHz with no carrier:
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply branch
+     - ``ff_passives_slow``
+     - ``ss_cold_high``
+     - tt
+   * - TIA
+     - -13.8 dB at 64 deg
+     - -11.8 dB at 64 deg
+     - -12.4 dB at 64 deg
+   * - converter loads
+     - -10.5 dB at -132 deg
+     - -9.4 dB at -132 deg
+     - -11.1 dB at -130 deg
+   * - low-pass (C3)
+     - -25.1 dB
+     - -24.0 dB
+     - -26.2 dB
+   * - bias
+     - -34.9 dB
+     - -33.2 dB
+     - -34.7 dB
+   * - trim DAC
+     - -64.1 dB
+     - about -60 dB
+     - -64.1 dB
+   * - all
+     - -16.9 dB
+     - -17.1 dB
+     - -21.6 dB
+
+The DAC's outputs, the comparator and the code inputs carry nothing that
+matters. Two nearly opposite shares remain. The TIA's own share is its
+output's lead over the tap: with the TIA's supply alone at
+``ff_passives_slow`` the output carries 0.248 of the ripple at +14.6 deg and
+the tap 0.225 at -5.2 deg, since the current that charges the collector node
+and the tap's loads flows through RF1. The converter's share comes from the
+ripple on its loads, which C2 (from ``outn``) and the ref input's gate-drain
+capacitance (from ``outp``) carry into the tap. Without C2 the converter's
+share fell to -17.3 dB at ``ff_passives_slow``.
+
+The lead over the tap is proportional to the TIA output's share of the
+ripple, k0, which M1's transconductance and RD set. The bench prints it at
+100 MHz: 0.230 at ``ff_passives_slow``, 0.291 at tt, 0.391 at
+``ss_passives_fast`` and 0.538 at its top level at -20 C. Every capacitor
+from vdd or from the converter's loads to the tap injects in proportion to
+1 - k0, which falls as k0 rises. Over the thirteen corners of the plan's
+budget, the capacitance from the tap to vdd that would null the 1 GHz residue
+runs from 66 fF less than today (``ff_passives_slow``) to 81 fF more (the top
+level at ``ss_passives_fast``), and it moves with k0. Between ``sf`` and
+``fs``, where only the MOS devices differ, it moves by about 6 fF for each
+0.01 of k0, while the MIM corners account for only about 11 fF either way. No
+fixed capacitor meets -20 dB at every corner. The best found here (C2
+removed, C3 at 60 fF) gave -19.6 dB and would lose the bandwidth (3.36 GHz at
+``ss_hot`` without C2 and C3, ``ac``).
+
+A correction proportional to the tap's own ripple does track. In a scratch
+deck an ideal negative capacitance of 240 fF at the tap, with 110 fF less
+capacitance from the tap to vdd and C3 removed, gave -26.2 to -33.1 dB above
+50 MHz at the fifteen corners (the thirteen and the two further crossings).
+Its bandwidth matters: with a single pole at 5 GHz it gave -21.9 dB at worst,
+at 4 GHz -20.8 dB and at 1 GHz -13.5 dB. With the 5 GHz pole it also raised
+the bandwidth at ``ss_hot`` from 4.31 to 5.47 GHz (``ac``). No passive
+network gives it. Any capacitor from the tap to another node subtracts its
+value from the coefficient of the tap's ripple in the injected current, so a
+positive coefficient needs a node without signal whose ripple exceeds the
+tap's, which only a non-inverting gain above one provides.
+
+The three recorded attempts ran on the extracted detector and TIA with the
+other blocks on their schematics, the first two at the thirteen corners and
+the third also at the two further crossings:
+
+- A device capacitance in place of C3, an NMOS of L = 0.75 um with its gate on
+  vdd and its channel on the tap, as M1's gate capacitance would follow the
+  MOS corner: -18.92, -17.94 and -17.01 dB at ``ff_passives_slow`` for a width
+  of 1, 2 and 3 um. A capacitance moves by about 10% over the corners while
+  the need moves by a factor of 2.7, and a MOS capacitance grows at ff, where
+  less is needed.
+- An NMOS follower on the tap (80 uA from nbias) with 85 to 120 fF of source
+  capacitance split between vss and vdd, and a PMOS mirror of gain 3 back into
+  the tap: -13.6 to -14.0 dB, worse than none. nbias carries 3% of the supply
+  ripple above 10 MHz, and through the follower and the mirror that put
+  0.2 mA per volt of ripple into the tap. With an ideal current source in its
+  place the mirror's output conductance (L = 0.13 um) still put 88 uA per volt
+  into the tap at 1 MHz, and at L = 0.5 um its gate node lagged vdd by 9% at
+  1 GHz, which gave 0.2 mA per volt again.
+- The same follower (100 uA from an ideal current source) into an rppd of
+  5 kohm from vdd, whose drop drives a PMOS from vdd into the tap, so that no
+  mirror gate has to follow vdd: -18.20 dB at ff transistors with wcs passives
+  at 85 C and -19.15 dB at ss with bcs passives at -20 C, with 35 fF from the
+  follower's source to vdd. The capacitance at the PMOS gate, scaled by the
+  PMOS gain, injects like a capacitor from vdd and follows the PMOS corner.
+
+By estimate, a corrector of 240 fF with 4 GHz of bandwidth needs about 5 mS
+in its input device, and its input noise voltage reaches the tap multiplied
+by 2 pi f times 240 fF. A MOS stage of about 100 uA has about 4.7 nV per
+root Hz, which would put 15 pA per root Hz into the tap at 2 GHz, against
+about 22 pA per root Hz of input noise. The circuit is therefore unchanged,
+and the row stays at -17.43 dB at ``ff_passives_slow``. Were the 1 GHz
+residue removed, the bias path from 3.5 to 7 MHz would limit the crossed
+corners at -20.6 dB (``ss_cold_high``).
