@@ -739,24 +739,6 @@ at the slow corners.
 Results of ``model`` at each corner after the change (``signoff sim``,
 extracted detector and TIA):
 
-Supply rejection at the crossed corners
----------------------------------------
-
-The ``psrr`` row met -20 dB at the five corners (-21.17 dB at ``ss_cold``)
-but missed it where transistors and passives part: -17.43 dB at
-``ff_passives_slow``, -17.65 at ``ss_cold_high`` and -19.40 at
-``tt_passives_slow``, all at 1 GHz. ``sf`` and ``fs`` gave -22.65 and
--21.53 dB and the other three crossed corners -20.67 to -25.89 dB. ff
-transistors with wcs passives at 85 C gave -17.45 dB, and ss transistors with
-bcs passives at -20 C -19.12 dB at the top level (``psrr``, extracted
-detector and TIA).
-
-To find the path we split the supply of a scratch copy of the ``psrr`` deck
-into one source for each block (the TIA with its switch, the low-pass, the
-converter's loads, the DAC, the comparator, the bias and the code inputs)
-and ran AC on one at a time. The sum lies within 0.6 dB of the full deck,
-which shares the 0.2 ohm source. At 1 GHz with no carrier:
-
 .. list-table::
    :header-rows: 1
 
@@ -839,6 +821,28 @@ and each of its ten runs took about 80 s. With 5,000 steps the settling times
 moved by 1.6 ns at most (302.6 against 304.2 ns at tt), the worst stayed
 333.18 ns at ``ss_cold``, and the ten runs took 3.8 CPU minutes in place of
 about 13 (``signoff sim``, extracted detector and TIA).
+
+
+Supply rejection at the crossed corners
+---------------------------------------
+
+The ``psrr`` row met -20 dB at the five corners (-21.17 dB at ``ss_cold``)
+but missed it where transistors and passives part: -17.43 dB at
+``ff_passives_slow``, -17.65 at ``ss_cold_high`` and -19.40 at
+``tt_passives_slow``, all at 1 GHz. ``sf`` and ``fs`` gave -22.65 and
+-21.53 dB and the other three crossed corners -20.67 to -25.89 dB. ff
+transistors with wcs passives at 85 C gave -17.45 dB, and ss transistors with
+bcs passives at -20 C -19.12 dB at the top level (``psrr``, extracted
+detector and TIA).
+
+To find the path we split the supply of a scratch copy of the ``psrr`` deck
+into one source for each block (the TIA with its switch, the low-pass, the
+converter's loads, the DAC, the comparator, the bias and the code inputs)
+and ran AC on one at a time. The sum lies within 0.6 dB of the full deck,
+which shares the 0.2 ohm source. At 1 GHz with no carrier:
+
+.. list-table::
+   :header-rows: 1
 
    * - supply branch
      - ``ff_passives_slow``
