@@ -15,7 +15,7 @@ set num_threads=1
 save v(outp) v(outn)
 
 * EYE
-tran 0.2p 14.4n 0 0.4p
+tran 0.25p 14.4n 0 0.5p
 let vout = v(outp) - v(outn)
 wrdata eye.txt vout
 

@@ -36,6 +36,7 @@ idraw vbias 0 dc {idraw}
 
 * The trapezoidal rule does not damp the carrier as gear does, so it holds
 * the levels within 1% at steps up to 0.4 ps, 20 points a carrier cycle.
-* A relative tolerance of 1e-3 moves the smallest step by 0.3% at most
-* against 1e-4 and takes a third less time.
+* Steps up to 0.5 ps move the smallest step by 0.15% against 0.4 ps and take
+* a fifth to a third less time. A relative tolerance of 1e-3 moves it by 0.3%
+* at most against 1e-4 and takes a third less time.
 .option method=trap reltol=1e-3 num_threads=1

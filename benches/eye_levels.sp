@@ -49,7 +49,7 @@ foreach pass 1 2
   end
   alterparam tstair = $tstair
   reset
-  tran 0.2p $tstop 0 0.4p
+  tran 0.25p $tstop 0 0.5p
   let end0 = $tstair
   let end1 = 2*$tstair
   let end2 = 3*$tstair
