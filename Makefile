@@ -54,7 +54,7 @@ build/stimulus/eye.inc: pam4/prbs.py Makefile $(PACKAGES)
 
 build/stimulus/function.inc: pam4/prbs.py Makefile $(PACKAGES)
 	@mkdir -p $(@D)
-	$(PYTHON) -m pam4.prbs --symbols 320 --seed 2 --period 200p --edge 20p --start 3u --out $@
+	$(PYTHON) -m pam4.prbs --symbols 64 --seed 2 --preamble 60 --period 200p --edge 20p --start 3u --out $@
 
 # The settling run starts with the eye's pattern and runs on for 750 symbols.
 build/stimulus/settling.inc: pam4/prbs.py Makefile $(PACKAGES)

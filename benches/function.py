@@ -23,13 +23,17 @@ def main():
 
     # POWER-UP, SEARCH AND DATA
     log = run_deck(folder, "function", "benches/function.sp")
-    for name in ("search_done_us", "trim_code", "offset_after_search_mv", "power_mw"):
+    for name in ("search_done_us", "trim_code", "offset_after_search_mv", "power_mw", "preamble_acquire_ns"):
         print(f"{name} = {printed(log, name):.6g}")
+    if not 0 < printed(log, "preamble_acquire_ns") <= 10:
+        raise ValueError("acquire must fall within 10 ns of the carrier's start")
 
     # DECODED WINDOW
+    # The data follows the preamble.
     stimulus = read_header(STIMULUS)
     path = os.path.join(folder, "data.txt")
-    options = dict(order=stimulus["order"], skip=stimulus["symbols"] - WINDOW, start=stimulus["start"])
+    start = stimulus["start"] + stimulus["preamble"] * stimulus["period"]
+    options = dict(order=stimulus["order"], skip=stimulus["symbols"] - WINDOW, start=start)
     eye = measure_file(path, stimulus["seed"], stimulus["symbols"], stimulus["period"], **options)
 
     # A slicer downstream sits at zero and at one mean step either side, so the

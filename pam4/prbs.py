@@ -40,6 +40,13 @@ def prbs_symbols(count, seed, order=7):
     return np.array([GRAY[(int(bits[2 * i]), int(bits[2 * i + 1]))] for i in range(count)], dtype=int)
 
 
+def preamble_symbols(count):
+    """Levels 1 and 2 in turn, starting with 1, whose mean is the centre of the four levels."""
+    if count < 0:
+        raise ValueError("preamble length must not be negative")
+    return np.array([1 + index % 2 for index in range(count)], dtype=int)
+
+
 def pwl_points(symbols, period, edge, start=0.0):
     """Corner points of a staircase whose edges start on the symbol boundaries."""
     if not 0 < edge < period:
@@ -69,7 +76,8 @@ def pwl_source(symbols, period, edge, start=0.0, name="vsym", plus="sym", minus=
 
 
 HEADER = re.compile(
-    r"\* PRBS(?P<order>\d+) seed (?P<seed>\d+), (?P<symbols>\d+) symbols, .*"
+    r"\* PRBS(?P<order>\d+) seed (?P<seed>\d+), (?P<symbols>\d+) symbols, .*?"
+    r"(?:after a preamble of (?P<preamble>\d+) symbols of levels 1 and 2, )?"
     r"period (?P<period>\S+) s, edge (?P<edge>\S+) s, start (?P<start>\S+) s\s*$"
 )
 
@@ -77,16 +85,23 @@ HEADER = re.compile(
 def read_header(path):
     """Settings of a stimulus file written by main(), from its first line."""
     with open(path) as file:
-        match = HEADER.match(file.readline())
+        line = file.readline()
+    match = HEADER.match(line)
     if not match:
         raise ValueError(f"{path}: no PRBS header line")
-    return {
+    # A preamble that the pattern does not read would shift every symbol.
+    if "preamble" in line and match["preamble"] is None:
+        raise ValueError(f"{path}: the preamble in the header line cannot be read")
+    settings = {
         "order": int(match["order"]),
         "seed": int(match["seed"]),
         "symbols": int(match["symbols"]),
         "period": float(match["period"]),
         "start": float(match["start"]),
     }
+    if match["preamble"] is not None:
+        settings["preamble"] = int(match["preamble"])
+    return settings
 
 
 def main(argv=None):
@@ -97,17 +112,19 @@ def main(argv=None):
     parser.add_argument("--period", type=parse_value, required=True, help="symbol period, e.g. 200p")
     parser.add_argument("--edge", type=parse_value, required=True, help="linear edge time, e.g. 20p")
     parser.add_argument("--start", type=parse_value, default=0.0, help="time of the first edge; symbol 0 is held before it")
+    parser.add_argument("--preamble", type=int, default=0, help="symbols of levels 1 and 2 in turn before the PRBS symbols")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
     try:
         if args.symbols < 1:
             raise ValueError("at least one symbol is needed")
-        symbols = prbs_symbols(args.symbols, args.seed, args.order)
+        symbols = np.concatenate([preamble_symbols(args.preamble), prbs_symbols(args.symbols, args.seed, args.order)])
         text = pwl_source(symbols, args.period, args.edge, args.start)
+        preamble = f"after a preamble of {args.preamble} symbols of levels 1 and 2, " if args.preamble else ""
         header = (
             f"* PRBS{args.order} seed {args.seed}, {args.symbols} symbols, Gray-mapped levels 0..3, "
-            f"period {args.period:g} s, edge {args.edge:g} s, start {args.start:g} s\n"
+            f"{preamble}period {args.period:g} s, edge {args.edge:g} s, start {args.start:g} s\n"
         )
         with open(args.out, "w") as file:
             file.write(header + text)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -87,3 +89,27 @@ def test_header_missing_fails(tmp_path):
     path.write_text("vsym sym 0 pwl(\n+ 0 0\n+ )\n")
     with pytest.raises(ValueError):
         read_header(path)
+
+
+def test_preamble_known_answer(tmp_path):
+    # preamble 1 2 1 2, then PRBS7 from all ones: levels 2 2 2
+    path = tmp_path / "stimulus.inc"
+    assert main(["--symbols", "3", "--seed", "127", "--preamble", "4", "--period", "200p", "--edge", "20p",
+                 "--start", "1n", "--out", str(path)]) == 0
+    lines = path.read_text().splitlines()
+    points = np.array([[float(field) for field in line[1:].split()] for line in lines[2:-1]])
+    centres = 1e-9 + (np.arange(7) + 0.5) * 200e-12
+    assert list(np.interp(centres, points[:, 0], points[:, 1])) == [1, 2, 1, 2, 2, 2, 2]
+    settings = read_header(path)
+    assert settings["preamble"] == 4 and settings["symbols"] == 3 and settings["start"] == pytest.approx(1e-9)
+
+
+def test_preamble_garbled_header_fails():
+    with pytest.raises(ValueError):
+        read_header(Path(__file__).parent / "cases" / "garbled_preamble.inc")
+
+
+def test_preamble_negative_fails(tmp_path):
+    argv = ["--symbols", "8", "--seed", "1", "--preamble", "-2", "--period", "200p", "--edge", "20p",
+            "--out", str(tmp_path / "x")]
+    assert main(argv) != 0
