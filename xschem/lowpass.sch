@@ -32,9 +32,12 @@ TIA output at 1 GHz, where the top level leaves the TIA device little current} 3
 C {sg13g2_pr/cap_cmim.sym} 440 -60 0 0 {name=C3 model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 440 -90 0 0 {name=l7 sig_type=std_logic lab=return}
 C {lab_pin.sym} 440 -30 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {Shorts R1 while acquire is high, for a fast time constant near 2 ns with the tap's
-60 ohm in the loop: 2.4 ns at ss_hot, 1.0 ns at ff_cold. Two fingers put the smaller,
-inner drain on the TIA output, and the body sits there too} 560 -240 0 0 0.3 0.3 {}
+T {Shorts R1 while acquire is high. 44 um for a fast time constant of 2.27 ns at ss_hot
+and 1.27 ns at ff_cold: with the switch on, C1 sits across RF1 and settles through the
+TIA, about 1.3 ns at ss_hot with no switch resistance at all.
+Fingers of 5.5 um, since the kit's model gives wider ones more resistance per width.
+The inner drain sits on the TIA output and the body on the reference, so that only the
+smaller junction loads the TIA output} 560 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -60 0 0 {name=MSWITCH l=0.13u w=44u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l9 sig_type=std_logic lab=in}
 C {lab_pin.sym} 620 -60 0 0 {name=l10 sig_type=std_logic lab=gate}
@@ -42,8 +45,8 @@ C {lab_pin.sym} 660 -90 0 1 {name=l11 sig_type=std_logic lab=out}
 C {lab_pin.sym} 660 -60 0 1 {name=l12 sig_type=std_logic lab=out}
 T {The gate swings from vss to the TIA output, so the switch is off with acquire low
 even with vdd off, and the driver draws no static current.
-MRAMP opens the switch in about 0.6 ns at ss_hot, slow enough that most of the
-preamble's ripple is not held, and quick enough to be done 2 ns after acquire falls} 560 140 0 0 0.3 0.3 {}
+MRAMP opens the switch in about 0.5 ns at ss_hot, which lets little of the preamble's
+ripple be held, and the release is over 2 ns after acquire falls} 560 140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 300 0 0 {name=MRAMP l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 330 0 1 {name=l13 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 300 0 0 {name=l14 sig_type=std_logic lab=acquire}
@@ -56,7 +59,8 @@ C {lab_pin.sym} 660 450 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 420 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {The dummy turns on as the switch turns off, from an inverter whose threshold sits
 above the switch's, and takes back the channel charge that the switch leaves on C1.
-7.5 um cancels it within 0.01 step at every corner} 960 140 0 0 0.3 0.3 {}
+The slow gate and the body on the reference leave more than half of it there,
+so 17.5 um, within 0.02 step at every corner} 960 140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 300 0 0 {name=MDUMMYP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 330 0 1 {name=l21 sig_type=std_logic lab=dummy_gate}
 C {lab_pin.sym} 1020 300 0 0 {name=l22 sig_type=std_logic lab=gate}
