@@ -662,3 +662,59 @@ fault ends the search after five strobes, so a wait for the sixth never ended,
 and the first clean-clone CI run of the revision could not count the fault as
 caught. The wait now ends after the search's time-out as well, and the fault
 gives 19,706 failures in Icarus.
+
+Fast acquisition: the time constant of the wrong transfer
+----------------------------------------------------------
+
+We first sized the acquisition switch from the pole of the reference over the
+TIA output, (Rsw || R1 + R_tap) C, which a 20 um switch put at 2.39 ns at
+ss_hot. After a carrier step the reference settled on a slower exponential,
+3.34 ns at ss_hot and 2.37 ns at tt. With the switch on, C1 sits across RF1, so
+the TIA output itself sags above the corner (from 127 to 89 ohm of
+transimpedance with an 80 um trial switch at ss_hot) and the TIA's loop lies
+in the path. A scratch trial
+with an ideal resistor in place of the switch settled in 1.30 ns plus 8.2 pF
+times the resistance at ss_hot, so even a perfect switch leaves 1.3 ns. The
+``acquire`` bench now takes the time constant from the settling of the
+reference after a current step into the collector node, and the switch is
+44 um, 2.27 ns at ss_hot and 1.27 ns at ff_cold.
+
+Wide fingers in the kit's PMOS model
+------------------------------------
+
+A 44 um switch in two fingers had no shorter time constant than a 30 um one,
+and 80 um in two fingers a longer one. At ss_hot with 10 mV across it, 44 um in two
+fingers gives 184 ohm and in eight 117 ohm, and 80 um in two fingers gives
+228 ohm against 64.5 ohm in sixteen (scratch deck, kit model). The kit's model
+gives a finger wider than about 5 um less conductance per width. The switch
+uses fingers of 5.5 um and its dummy fingers of 4.4 um.
+
+Charge injection of the acquisition switch
+------------------------------------------
+
+A 20 um switch opened on a gate ramp alone left the reference 0.97 mV, 0.15
+step, above the TIA output 2 ns after ``acquire`` fell at tt, with no
+carrier. The ramp is slow against the switch's own time constant but C1 is
+large, so most of the channel charge stays on C1, and a half-width dummy does
+not match it. A dummy driven by an inverter from the switch's gate, sized by
+a sweep at every corner, cancels it. With the body on the reference the gate
+couples into C1 as well, and the 44 um switch needs a 17.5 um dummy, which
+leaves 0.001 to 0.021 step at the five corners.
+
+The first ramps, from pull-ups of 0.3 and 1 um, were too slow. With the 1 um
+one the dummy turned on at ss_hot 2 ns after ``acquire`` fell, just when the
+bench reads the reference, and left -0.22 step there. A 4 um pull-up opens the
+44 um switch in about 0.5 ns at ss_hot, and the release is over by 1.8 ns.
+
+Acquire bench readings
+----------------------
+
+- With the time step free, the trapezoidal rule rang on the slow no-carrier
+  waveform after the release, by about 0.5 mV at the reference and the TIA
+  output, and ``meas avg`` over a 0.8 ns window found no point inside it. The
+  switch deck holds the time step to 20 ps.
+- At ss_hot the kit buffer's delay made ``acquire`` high for 10.04 ns of
+  preamble. Its source now falls 0.15 ns early, and the bench fails a run
+  with more than 10 ns.
+- The deck runner takes any line that begins with "error" as an ngspice
+  error, so the burst deck prints the held error as ``held_mv``.

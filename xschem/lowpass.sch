@@ -21,7 +21,7 @@ C {iopin.sym} -200 140 0 0 {name=p7 lab=acquire}
 C {sg13g2_pr/rhigh.sym} 40 -60 0 0 {name=R1 w=2e-6 l=2.77e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 -90 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 40 -30 0 0 {name=l2 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 160 -60 0 0 {name=C1 model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 160 -60 0 0 {name=C1 model=cap_cmim w=72.8e-6 l=72.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 -90 0 0 {name=l3 sig_type=std_logic lab=out}
 C {lab_pin.sym} 160 -30 0 0 {name=l4 sig_type=std_logic lab=return}
 C {sg13g2_pr/cap_cmim.sym} 300 -60 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
@@ -76,3 +76,6 @@ C {lab_pin.sym} 1060 -30 0 1 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1020 -60 0 0 {name=l30 sig_type=std_logic lab=dummy_gate}
 C {lab_pin.sym} 1060 -90 0 1 {name=l31 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1060 -60 0 1 {name=l32 sig_type=std_logic lab=out}
+T {C1 is 72.8 um a side, about 40 fF less than 73 um at ff_hot. The switch's junction and gate
+and the dummy add 57 fF there and the switch's leakage lowers R by 0.2%,
+so that the fastest corner stays at 16.24 MHz} 60 -420 0 0 0.3 0.3 {}
