@@ -677,7 +677,7 @@ with an ideal resistor in place of the switch settled in 1.30 ns plus 8.2 pF
 times the resistance at ss_hot, so even a perfect switch leaves 1.3 ns. The
 ``acquire`` bench now takes the time constant from the settling of the
 reference after a current step into the collector node, and the switch is
-44 um, 2.27 ns at ss_hot and 1.27 ns at ff_cold.
+44 um, 2.26 ns at ss_hot and 1.26 ns at ff_cold.
 
 Wide fingers in the kit's PMOS model
 ------------------------------------
@@ -699,7 +699,7 @@ large, so most of the channel charge stays on C1, and a half-width dummy does
 not match it. A dummy driven by an inverter from the switch's gate, sized by
 a sweep at every corner, cancels it. With the body on the reference the gate
 couples into C1 as well, and the 44 um switch needs a 17.5 um dummy, which
-leaves 0.001 to 0.021 step at the five corners.
+leaves 0.001 to 0.027 step at the five corners.
 
 The first ramps, from pull-ups of 0.3 and 1 um, were too slow. With the 1 um
 one the dummy turned on at ss_hot 2 ns after ``acquire`` fell, just when the
@@ -718,3 +718,18 @@ Acquire bench readings
   with more than 10 ns.
 - The deck runner takes any line that begins with "error" as an ngspice
   error, so the burst deck prints the held error as ``held_mv``.
+
+Filter corner and bandwidth with the acquisition switch
+-------------------------------------------------------
+
+With the switch, its driver and its dummy, the ``model`` bench read the
+corner at ff_hot as 16.14 MHz against 16.24 MHz before. The dummy's channel
+and the switch's junction and gate add 57 fF to C1, and the off switch's
+leakage at 85 C lowers R by 0.2%. C1 is now 72.8 um a side in place of 73 um,
+which gives 16.23 MHz at ff_hot and 6.39 MHz at ss_cold (6.40 MHz before).
+
+The switch's inner drain still loads the TIA output. The ``ac`` bench at
+ss_hot gives 4.09 GHz against 4.31 GHz before. In scratch trials at ss_hot the
+switch alone with a floating gate gave 4.15 GHz, with its gate tied to the TIA
+output 4.05 GHz, and with the driver but no dummy 4.12 GHz, so most of the loss
+is the drain junction, which the 44 um that the time constant needs sets.

@@ -32,8 +32,8 @@ TIA output at 1 GHz, where the top level leaves the TIA device little current} 3
 C {sg13g2_pr/cap_cmim.sym} 440 -60 0 0 {name=C3 model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 440 -90 0 0 {name=l7 sig_type=std_logic lab=return}
 C {lab_pin.sym} 440 -30 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {Shorts R1 while acquire is high. 44 um for a fast time constant of 2.27 ns at ss_hot
-and 1.27 ns at ff_cold: with the switch on, C1 sits across RF1 and settles through the
+T {Shorts R1 while acquire is high. 44 um for a fast time constant of 2.26 ns at ss_hot
+and 1.26 ns at ff_cold: with the switch on, C1 sits across RF1 and settles through the
 TIA, about 1.3 ns at ss_hot with no switch resistance at all.
 Fingers of 5.5 um, since the kit's model gives wider ones more resistance per width.
 The inner drain sits on the TIA output and the body on the reference, so that only the
@@ -60,7 +60,7 @@ C {lab_pin.sym} 660 420 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {The dummy turns on as the switch turns off, from an inverter whose threshold sits
 above the switch's, and takes back the channel charge that the switch leaves on C1.
 The slow gate and the body on the reference leave more than half of it there,
-so 17.5 um, within 0.02 step at every corner} 960 140 0 0 0.3 0.3 {}
+so 17.5 um, within 0.03 step at every corner} 960 140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 300 0 0 {name=MDUMMYP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 330 0 1 {name=l21 sig_type=std_logic lab=dummy_gate}
 C {lab_pin.sym} 1020 300 0 0 {name=l22 sig_type=std_logic lab=gate}
