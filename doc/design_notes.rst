@@ -943,3 +943,74 @@ about 22 pA per root Hz of input noise. The circuit is therefore unchanged,
 and the row stays at -17.43 dB at ``ff_passives_slow``. Were the 1 GHz
 residue removed, the bias path from 3.5 to 7 MHz would limit the crossed
 corners at -20.6 dB (``ss_cold_high``).
+
+Fast acquisition: the time constant of the wrong transfer
+----------------------------------------------------------
+
+We first sized the acquisition switch from the pole of the reference over the
+TIA output, (Rsw || R1 + R_tap) C, which a 20 um switch put at 2.39 ns at
+ss_hot. After a carrier step the reference settled on a slower exponential,
+3.34 ns at ss_hot and 2.37 ns at tt. With the switch on, C1 sits across RF1, so
+the TIA output itself sags above the corner (from 127 to 89 ohm of
+transimpedance with an 80 um trial switch at ss_hot) and the TIA's loop lies
+in the path. A scratch trial
+with an ideal resistor in place of the switch settled in 1.30 ns plus 8.2 pF
+times the resistance at ss_hot, so even a perfect switch leaves 1.3 ns. The
+``acquire`` bench now takes the time constant from the settling of the
+reference after a current step into the collector node, and the switch is
+44 um, 2.26 ns at ss_hot and 1.26 ns at ff_cold.
+
+Wide fingers in the kit's PMOS model
+------------------------------------
+
+A 44 um switch in two fingers had no shorter time constant than a 30 um one,
+and 80 um in two fingers a longer one. At ss_hot with 10 mV across it, 44 um in two
+fingers gives 184 ohm and in eight 117 ohm, and 80 um in two fingers gives
+228 ohm against 64.5 ohm in sixteen (scratch deck, kit model). The kit's model
+gives a finger wider than about 5 um less conductance per width. The switch
+uses fingers of 5.5 um and its dummy fingers of 4.4 um.
+
+Charge injection of the acquisition switch
+------------------------------------------
+
+A 20 um switch opened on a gate ramp alone left the reference 0.97 mV, 0.15
+step, above the TIA output 2 ns after ``acquire`` fell at tt, with no
+carrier. The ramp is slow against the switch's own time constant but C1 is
+large, so most of the channel charge stays on C1, and a half-width dummy does
+not match it. A dummy driven by an inverter from the switch's gate, sized by
+a sweep at every corner, cancels it. With the body on the reference the gate
+couples into C1 as well, and the 44 um switch needs a 17.5 um dummy, which
+leaves 0.001 to 0.027 step at the five corners.
+
+The first ramps, from pull-ups of 0.3 and 1 um, were too slow. With the 1 um
+one the dummy turned on at ss_hot 2 ns after ``acquire`` fell, just when the
+bench reads the reference, and left -0.22 step there. A 4 um pull-up opens the
+44 um switch in about 0.5 ns at ss_hot, and the release is over by 1.8 ns.
+
+Acquire bench readings
+----------------------
+
+- With the time step free, the trapezoidal rule rang on the slow no-carrier
+  waveform after the release, by about 0.5 mV at the reference and the TIA
+  output, and ``meas avg`` over a 0.8 ns window found no point inside it. The
+  switch deck holds the time step to 20 ps.
+- At ss_hot the kit buffer's delay made ``acquire`` high for 10.04 ns of
+  preamble. Its source now falls 0.15 ns early, and the bench fails a run
+  with more than 10 ns.
+- The deck runner takes any line that begins with "error" as an ngspice
+  error, so the burst deck prints the held error as ``held_mv``.
+
+Filter corner and bandwidth with the acquisition switch
+-------------------------------------------------------
+
+With the switch, its driver and its dummy, the ``model`` bench read the
+corner at ff_hot as 16.14 MHz against 16.24 MHz before. The dummy's channel
+and the switch's junction and gate add 57 fF to C1, and the off switch's
+leakage at 85 C lowers R by 0.2%. C1 is now 72.8 um a side in place of 73 um,
+which gives 16.23 MHz at ff_hot and 6.39 MHz at ss_cold (6.40 MHz before).
+
+The switch's inner drain still loads the TIA output. The ``ac`` bench at
+ss_hot gives 4.09 GHz against 4.31 GHz before. In scratch trials at ss_hot the
+switch alone with a floating gate gave 4.15 GHz, with its gate tied to the TIA
+output 4.05 GHz, and with the driver but no dummy 4.12 GHz, so most of the loss
+is the drain junction, which the 44 um that the time constant needs sets.
