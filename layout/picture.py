@@ -17,6 +17,8 @@ view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
-width = 1200
-height = max(200, int(width * box.height() / box.width()))
+# The longer side takes 1200 pixels, so that a tall cell stays a small file.
+scale = 1200 / max(box.width(), box.height())
+width = max(200, int(scale * box.width()))
+height = max(200, int(scale * box.height()))
 view.save_image(target, width, height)
