@@ -148,7 +148,7 @@ schematic-function: all
 	$(RECORD) signoff/vilrect.toml function --schematic --corner tt
 
 # DATASHEET
-# Eye, ac, psrr, trim and model runs on the extracted core for the datasheet's plots, then the plots.
+# Eye, ac, psrr, acquire, trim and model runs on the extracted core for the datasheet's plots, then the plots.
 DATASHEET_RUNS := build/records/datasheet
 DATASHEET_JOBS ?= 2
 
@@ -156,6 +156,7 @@ datasheet: all
 	signoff sim signoff/vilrect.toml eye --corner tt,ss_hot -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/eye
 	signoff sim signoff/vilrect.toml ac --corner tt,ss_hot -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/ac
 	signoff sim signoff/vilrect.toml psrr --corner tt,ss_hot -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/psrr
+	signoff sim signoff/vilrect.toml acquire --corner tt,ss_cold -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/acquire
 	signoff sim signoff/vilrect.toml trim --corner ss_cold --samples 40 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/trim
 	signoff sim signoff/vilrect.toml model -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/model
 	$(MAKE) plots

@@ -36,6 +36,7 @@ def main():
         with open(os.path.join(folder, "phase.inc"), "w") as file:
             file.write(f".param phase={phase}p\n")
         log = run_deck(folder, f"burst_{phase}ps", "benches/acquire_burst.sp")
+        os.replace(os.path.join(folder, "burst.txt"), os.path.join(folder, f"burst_{phase}ps.txt"))
         if round(printed(log, "phase_ps")) != phase:
             raise ValueError(f"burst_{phase}ps ran at phase {printed(log, 'phase_ps')} ps")
         if printed(log, "preamble_ns") > 10:

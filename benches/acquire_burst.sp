@@ -91,5 +91,8 @@ meas tran vbias_start find v(vbias) at=$&tcarrier
 meas tran vbias_release find v(vbias) at=$&fall
 let vbias_shift_uv = (vbias_release - vbias_start)*1e6
 echo "vbias_shift_uv = $&vbias_shift_uv"
+
+* time with the TIA output, the reference and acquire, for the datasheet
+wrdata burst.txt v(xdut.tout) v(xdut.xbaseband.ref) v(acquire)
 .endc
 .end

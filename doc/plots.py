@@ -150,6 +150,48 @@ def plot_psrr(root, target):
     save(figure, target)
 
 
+# ACQUISITION
+
+ACQUIRE_CORNERS = ("tt", "ss_cold")
+PREAMBLE_PERIOD = 400e-12
+
+
+def moving_mean(time, value, width, spacing=1e-12):
+    """Centred mean over a window of the given width, on a uniform grid."""
+    grid = np.arange(time[0], time[-1], spacing)
+    samples = int(round(width / spacing))
+    if len(grid) <= samples:
+        raise ValueError("waveform shorter than the averaging window")
+    cumulative = np.concatenate(([0.0], np.cumsum(np.interp(grid, time, value))))
+    means = (cumulative[samples:] - cumulative[:-samples]) / samples
+    return grid[:len(means)] + width / 2, means
+
+
+def plot_acquire(root, target):
+    figure, axis = plt.subplots(figsize=(6, 3.4), layout="constrained")
+    for corner in ACQUIRE_CORNERS:
+        folder = run_folder(root, "acquire", corner)
+        data = read_columns(os.path.join(folder, "burst_0ps.txt"), 6)
+        time, tout, ref, acquire = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+        step = printed(os.path.join(folder, "command.log"), "step_mv") * 1e-3
+        error = printed(os.path.join(folder, "command.log"), "error_steps")
+        start = time[np.argmax(acquire > acquire.max() / 2)] + 0.5e-9
+        centres, mean_tout = moving_mean(time, tout, PREAMBLE_PERIOD)
+        _, mean_ref = moving_mean(time, ref, PREAMBLE_PERIOD)
+        line, = axis.plot((centres - start) * 1e9, (mean_ref - mean_tout) / step,
+                          label=f"{corner}, {view(folder)}, worst phase {error:.3f} step")
+        released = time[len(acquire) - 1 - np.argmax(acquire[::-1] > acquire.max() / 2)]
+        axis.axvline((released - start) * 1e9, color=line.get_color(), linewidth=0.8, linestyle=":")
+    axis.axhspan(-0.1, 0.1, color="0.9")
+    axis.set_ylim(-2, 1)
+    axis.set_xlabel("time from the carrier's start (ns)")
+    axis.set_ylabel("reference less TIA output (step)")
+    axis.set_title("Reference during the preamble, means over 400 ps, acquire falls at the dotted line", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, target)
+
+
 # NOISE
 
 def plot_noise(root, target):
@@ -266,7 +308,7 @@ def detector_figures(root):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="doc/plots.py", description="datasheet plots from signoff run folders")
     parser.add_argument("runs", nargs="?", default="build/records/datasheet",
-                        help="folder of the eye, ac, psrr, trim and model runs")
+                        help="folder of the eye, ac, psrr, acquire, trim and model runs")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
 
@@ -274,6 +316,7 @@ def main(argv=None):
         plot_eye(args.runs, os.path.join(args.out, "eye.png"))
         plot_response(args.runs, os.path.join(args.out, "response.png"))
         plot_psrr(args.runs, os.path.join(args.out, "psrr.png"))
+        plot_acquire(args.runs, os.path.join(args.out, "acquire.png"))
         plot_noise(args.runs, os.path.join(args.out, "noise.png"))
         plot_offset(args.runs, os.path.join(args.out, "offset.png"))
         plot_layout(os.path.join(args.out, "layout.png"))
