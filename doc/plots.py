@@ -12,7 +12,7 @@ import numpy as np
 from matplotlib.collections import LineCollection
 from PIL import Image
 
-from pam4.detector import fit_eta, square_law, window_means
+from pam4.detector import degenerated_law, fit_degenerated, window_means
 from pam4.eye import measure_file, read_waveform
 from pam4.prbs import prbs_symbols, read_header
 
@@ -288,7 +288,7 @@ def plot_layout(target):
 # DETECTOR
 
 def detector_figures(root):
-    """Ic0, the collector current at each level of the eye staircase, its steps and eta."""
+    """Ic0, the collector current at each level of the eye staircase, its steps, and eta and R of the model's law."""
     for corner in CORNERS:
         folder = run_folder(root, "eye", corner)
         log = os.path.join(folder, "levels.log")
@@ -297,11 +297,11 @@ def detector_figures(root):
         time, current = read_waveform(os.path.join(folder, "detector_current.txt"))
         windows = [((level + 1) * STAIR - 0.6e-9, (level + 1) * STAIR) for level in range(4)]
         currents = window_means(time, current, windows)
-        eta = fit_eta(amplitudes, currents, ic0, temperature(folder))
-        law = square_law(amplitudes, ic0, eta, temperature(folder))
-        print(f"detector {corner} ({view(folder)}): Ic0 {ic0 * 1e6:.1f} uA, eta {eta:.3f}")
+        eta, resistance = fit_degenerated(amplitudes, currents, ic0, temperature(folder))
+        law = degenerated_law(amplitudes, ic0, eta, resistance, temperature(folder))
+        print(f"detector {corner} ({view(folder)}): Ic0 {ic0 * 1e6:.1f} uA, eta {eta:.3f}, R {resistance:.1f} ohm")
         for level in range(4):
-            print(f"  {LEVELS_MV[level]:4} mV: {currents[level] * 1e6:7.1f} uA, square law {law[level] * 1e6:7.1f} uA")
+            print(f"  {LEVELS_MV[level]:4} mV: {currents[level] * 1e6:7.1f} uA, law {law[level] * 1e6:7.1f} uA")
         print("  steps " + ", ".join(f"{step * 1e6:.1f}" for step in np.diff(currents)) + " uA")
 
 

@@ -28,42 +28,6 @@ def square_law(amplitudes, ic0, eta, temperature):
     return 2 * ic0 * np.i0(eta * np.asarray(amplitudes, dtype=float) / thermal_voltage(temperature))
 
 
-def fit_eta(amplitudes, currents, ic0, temperature):
-    """The eta whose steps between levels best match the measured steps, by least squares.
-
-    The steps rise with eta, so the misfit has one minimum, which a golden-section
-    search finds. Amplitudes and currents must both rise.
-    """
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    currents = np.asarray(currents, dtype=float)
-    if amplitudes.shape != currents.shape or amplitudes.ndim != 1 or len(amplitudes) < 2:
-        raise ValueError("need one current for each of at least two amplitudes")
-    if np.any(np.diff(amplitudes) <= 0) or amplitudes[0] < 0:
-        raise ValueError("amplitudes must rise from zero or above")
-    if np.any(np.diff(currents) <= 0):
-        raise ValueError("currents must rise with the amplitude")
-    if ic0 <= 0:
-        raise ValueError("Ic0 must be positive")
-    measured = np.diff(currents)
-
-    def misfit(eta):
-        return float(np.sum((np.diff(square_law(amplitudes, ic0, eta, temperature)) - measured) ** 2))
-
-    low, high = 0.0, 2.0
-    ratio = (np.sqrt(5) - 1) / 2
-    for _ in range(120):
-        left = high - ratio * (high - low)
-        right = low + ratio * (high - low)
-        if misfit(left) < misfit(right):
-            high = right
-        else:
-            low = left
-    eta = (low + high) / 2
-    if eta > 2.0 - 1e-6:
-        raise ValueError("the measured steps need eta above 2")
-    return eta
-
-
 def degenerated_law(amplitudes, ic0, eta, resistance, temperature):
     """Collector current of the pair, i = 2 Ic0 I0(eta A / Vt) exp(-(i - 2 Ic0) R / Vt), at each base amplitude in V.
 
