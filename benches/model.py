@@ -155,9 +155,12 @@ def characterise(folder):
     write_operating_point(folder, {"collector_v": tia["collector_v"], "tout_v": tia["tout_v"]})
 
     lowpass = figures(run_deck(folder, "model_lowpass", "benches/model_lowpass.sp"),
-                      ("filter_r_kohm", "filter_c_pf", "filter_corner_mhz"))
+                      ("filter_r_kohm", "switch_r_ohm", "filter_c_pf", "filter_corner_mhz"))
     for name, value in lowpass.items():
         report(name, value)
+    if lowpass["switch_r_ohm"] <= 0:
+        raise ValueError(f"the low-pass passes no more current with acquire high "
+                         f"(switch {lowpass['switch_r_ohm']:.6g} ohm)")
 
     detector = figures(run_deck(folder, "model_detector", "benches/model_detector.sp"),
                        ["ic0_ua"] + [f"{kind}_{index}_{unit}" for kind, unit in (("current", "ua"), ("amplitude", "mv"))
@@ -199,6 +202,7 @@ def characterise(folder):
     # lies about 0.5% below the unloaded figure at 300 MHz.
     blocks = {
         "r": lowpass["filter_r_kohm"] * 1e3, "c": lowpass["filter_c_pf"] * 1e-12, "rloop": tia["tia_rloop_ohm"],
+        "rsw": lowpass["switch_r_ohm"],
     }
     zt = tia["tia_zt_ohm"] / loading(blocks, ZT_FREQUENCY)
     report("tia_zt_unloaded_ohm", zt)
@@ -243,7 +247,8 @@ def write_parameters(place, blocks, filter_c=None, amplitudes=LEVELS):
         f".model tia_model tia zt={blocks['zt']:.8g} pole={blocks['tia_pole']:.8g} "
         f"idetector={2 * blocks['ic0']:.8g} vout={blocks['tout']:.8g} icompress={blocks['icompress']:.8g} "
         f"vtap={blocks['tap']:.8g} rout={blocks['rout']:.8g} rtap={blocks['rtap']:.8g}",
-        f".model lowpass_model lowpass r={blocks['r']:.8g} c={filter_c or blocks['c']:.8g}",
+        f".model lowpass_model lowpass r={blocks['r']:.8g} c={filter_c or blocks['c']:.8g} rsw={blocks['rsw']:.8g} "
+        f"vdd={vdd:g}",
         f".model converter_model converter gain={blocks['gain']:.8g} pole={blocks['converter_pole']:.8g} "
         f"vcm={blocks['vcm']:.8g} vsat={blocks['vsat']:.8g} even={blocks['even']:.8g} share={blocks['share']:.8g} "
         f"tslow={blocks['tslow']:.8g}",
@@ -329,6 +334,11 @@ def main():
     report("model_step_min_mv", model_step)
     report("step_error_pct", 100 * abs(model_step - transistor_step) / transistor_step)
     os.replace(os.path.join(place, "staircase_model.txt"), os.path.join(folder, "staircase_model.txt"))
+
+    # FAST ACQUISITION
+    # The model's counterpart of the acquire bench's fast time constant.
+    write_parameters(place, blocks)
+    report("model_fast_tau_ns", printed(run_model(place, "fast", "benches/model_fast.sp"), "tau_fast_ns"))
 
     # LONG PATTERN
     # PRBS7 meets the data requirement. Thresholds are the midpoints of its

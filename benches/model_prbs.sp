@@ -1,6 +1,8 @@
 Vilrect model, long PAM-4 pattern from the settled reference
 .include model_parameters.inc
 .include $ROOT/benches/model_chain.inc
+* acquire low
+vacquire acquire 0 dc 0
 .include model_pattern.inc
 
 .ic v(ref)={ref_settled}

@@ -1,6 +1,8 @@
 Vilrect model, level staircase as the transistor staircase runs it
 .include model_parameters.inc
 .include $ROOT/benches/model_chain.inc
+* acquire low
+vacquire acquire 0 dc 0
 
 * The carrier starts at level 0 from the no-carrier point, and each level
 * holds for 0.75 ns with 20 ps edges.
