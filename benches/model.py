@@ -27,6 +27,12 @@ CONVERTER_WINDOWS = ((0.4e-9, 0.75e-9), (2.65e-9, 3e-9))
 CREEP_STEP = 0.02
 ZT_FREQUENCY = 300e6     # Hz, where the TIA deck reads Z_T
 
+# What is left of a shorter fast time constant 6 ns into the step lies within
+# the simulator's tolerance of the settled reference. With C scaled at tt,
+# 0.84 ns read 0.3% above (R || Rsw + R_loop) C and 0.50 ns did not settle
+# on one exponential.
+SHORTEST_FAST = 0.8e-9
+
 # The fastest low-pass corner, 16.24 MHz, is the one that this bench measured
 # at ff_hot on the extracted core (12.76 MHz at ff_cold), since rhigh falls
 # with temperature as well as with process.
@@ -336,9 +342,17 @@ def main():
     os.replace(os.path.join(place, "staircase_model.txt"), os.path.join(folder, "staircase_model.txt"))
 
     # FAST ACQUISITION
-    # The model's counterpart of the acquire bench's fast time constant.
-    write_parameters(place, blocks)
-    report("model_fast_tau_ns", printed(run_model(place, "fast", "benches/model_fast.sp"), "tau_fast_ns"))
+    # The model's counterpart of the acquire bench's fast time constant. The
+    # run must go on to its other figures where the constant is too short to
+    # measure, as with the planted low-pass fault.
+    fast_rc = (1 / (1 / blocks["r"] + 1 / blocks["rsw"]) + blocks["rloop"]) * blocks["c"]
+    report("model_fast_rc_ns", fast_rc * 1e9)
+    if fast_rc < SHORTEST_FAST:
+        print(f"model_fast_tau_ns not measured: (R || Rsw + R_loop) C is {fast_rc * 1e9:.3g} ns, "
+              f"under the {SHORTEST_FAST * 1e9:.3g} ns that the settling 2 and 6 ns into the step resolves", flush=True)
+    else:
+        write_parameters(place, blocks)
+        report("model_fast_tau_ns", printed(run_model(place, "fast", "benches/model_fast.sp"), "tau_fast_ns"))
 
     # LONG PATTERN
     # PRBS7 meets the data requirement. Thresholds are the midpoints of its
