@@ -1014,3 +1014,83 @@ ss_hot gives 4.09 GHz against 4.31 GHz before. In scratch trials at ss_hot the
 switch alone with a floating gate gave 4.15 GHz, with its gate tied to the TIA
 output 4.05 GHz, and with the driver but no dummy 4.12 GHz, so most of the loss
 is the drain junction, which the 44 um that the time constant needs sets.
+
+The model's acquisition switch
+------------------------------
+
+The model's low-pass now takes ``acquire`` and passes
+``V(in, out) (1 / R + on / Rsw)`` through its resistor, where ``on`` is
+``V(acquire) / vdd`` held within 0 and 1. The ``model`` bench measures Rsw on
+a third copy of the low-pass with ``acquire`` at vdd and its output 10 mV
+below the TIA's no-carrier output, as the second copy measures R with
+``acquire`` low. R, C and the filter corner are still measured with
+``acquire`` low, and the staircase and both long patterns run with it low. A
+model deck then steps the collector current by 50 uA with ``acquire`` high
+and takes the fast time constant as the ``acquire`` bench takes it from the
+transistors, from what is left 2 and 6 ns into the step. The deck takes
+under 0.1 CPU seconds.
+
+Results of ``model`` at each corner (``signoff sim``, extracted detector and
+TIA), with the transistors' figure from the ``acquire`` bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Rsw
+     - (R || Rsw + R_loop) C
+     - model
+     - transistors
+   * - tt
+     - 82.7 ohm
+     - 1.690 ns
+     - 1.698 ns
+     - 1.696 ns
+   * - ss_hot
+     - 116.7
+     - 2.244
+     - 2.251
+     - 2.258
+   * - ss_cold
+     - 105.8
+     - 2.156
+     - 2.164
+     - 2.169
+   * - ff_cold
+     - 58.8
+     - 1.274
+     - 1.282
+     - 1.261
+   * - ff_hot
+     - 64.2
+     - 1.310
+     - 1.317
+     - 1.303
+
+The model lies within 1.7% of the transistors at every corner, and 0.007 to
+0.008 ns above its own RC product, which the TIA's closed-loop pole adds. With
+``acquire`` low every other figure of the bench is the same as before the
+change at all five corners, so the model's agreement (0.06 to 0.92%), the
+long pattern (no symbol error) and the filter corner (6.39 to 16.23 MHz)
+stand.
+
+Two failures on the way:
+
+- With the low-pass capacitor a tenth of its size, the planted fault, the
+  fast time constant is about 0.18 ns at tt, and 2 ns into the step the
+  reference has settled within the simulator's tolerance. A scratch copy of
+  the deck with C scaled at tt read 0.843 ns for an RC product of 0.841 ns,
+  and at 0.50 ns stopped on a reference that did not settle on one
+  exponential, which would have stopped the bench before the filter rows got
+  their figure. The bench now prints the RC product and runs the deck only
+  where it is at least 0.8 ns. Under the fault it prints that the time
+  constant was not measured, and the filter corner reads 90.45 MHz at tt.
+- The model's folder keeps the parameters of the last run, the PRBS15 one
+  with the capacitor of the fastest corner, so the fast deck run again by
+  hand there read 1.01 ns at tt. The bench writes the corner's own
+  parameters before the deck.
+
+The planted fault's patch still names C1 at 73 um a side and no longer
+applies to the schematic, whose C1 is now 72.8 um. A copy of the patch for
+72.8 um (23.02 um a side) applied, and ``filter_corner_high`` caught it at
+tt.
