@@ -1094,3 +1094,42 @@ The planted fault's patch still names C1 at 73 um a side and no longer
 applies to the schematic, whose C1 is now 72.8 um. A copy of the patch for
 72.8 um (23.02 um a side) applied, and ``filter_corner_high`` caught it at
 tt.
+
+Cost of a whole-circuit run
+---------------------------
+
+A ``function`` run at tt spent 109,698 of its 122,068 accepted time points and
+41,094 of its 42,525 rejected ones in its 66 ns of carrier, and 12,370 and
+1,431 in the 3 us of power-up and search before it. We counted each phase in a
+copy of the deck that stops at 2.999 us, prints ngspice's ``rusage`` and
+resumes. The carrier took 13.1 points a cycle from its first nanosecond on.
+
+Scratch decks of 3 ns of carrier on the whole circuit at tt, with the code
+held, gave the cause of both figures:
+
+- With no XSPICE instance in the deck, the step control took 5.6 points a
+  carrier cycle and rejected 30% of its tries, and the TIA output less its tap
+  lay 8.8 mV rms from a reference run at steps of 0.2 ps, against a 51 mV
+  swing.
+- One ``adc_bridge`` anywhere in the deck, even on a grounded source, raised
+  that to 13 points a cycle, 1.4 mV rms from the reference, with the same share
+  of rejected tries (27%). ``function`` holds the search's bridges, so its
+  carrier runs at that density.
+- The rejected points are the step control's own on the carrier: each
+  accepted step lets the next grow, and a try that reaches the carrier's
+  curvature is refused. A maximum step of 0.5 ps removed them all but took
+  6,064 accepted points in place of 4,956 and 1,854 rejected, for the same
+  time. A maximum step cannot be set for the carrier alone, since the search
+  before it needs steps of up to 1 ns.
+
+The lever was therefore the carrier window. With the preamble under
+``acquire`` the window is 24.8 ns in place of 66 ns. The counts of both runs at
+tt, made side by side, are in the README.
+
+Eye decks at 0.5 ps
+-------------------
+
+The eye decks stepped the carrier at up to 0.4 ps. At 0.5 ps the smallest step
+moved by -0.10% at tt and -0.15% at ``ss_hot``, the ratio and SNR by 0.03% at
+most, and the runs took 188 and 208 s in place of 293 and 259 s (``signoff
+sim``, extracted detector and TIA, machine otherwise loaded by other runs).

@@ -117,7 +117,8 @@ circuit, schematic). The design notes give the attempts.
 
 `pd` high turns the bias core, its mirrors and the replica off, holds `nbias` and so the converter tail, the
 DAC and the comparator off, and opens a 500 um PMOS switch between vdd and RD in the TIA. The outputs rest at
-vdd and `decision` holds its last value. The low-pass keeps no switch and re-acquires the reference on wake.
+vdd and `decision` holds its last value. The reference re-acquires through the low-pass on wake, with
+`acquire` low, which the `powerdown` bench's wake-up figures assume.
 `offset_search` takes `pd` through its synchroniser, parks with `strobe` low and stops its own clock with the
 kit's clock gate. When `pd` falls it restarts the full wait if `done` was low and keeps its code if `done` was
 high.
@@ -242,9 +243,9 @@ fast Liberty corners.
 shorter than a clock cycle is missed. The search sees the synchronised `pd` one cycle before its clock stops and
 parks with `strobe` low, and it gates its own clock with the kit's `sg13g2_lgcp_1`. A flop that `pd` sets blocks
 the strobe until the search wakes, since a pulse between two clock edges reaches the search one edge late. The
-kit's Verilog of the clock gate does not compile in Icarus, so the benches simulate the search with a
-functional model of the cell (`benches/clock_gate_model.sv`), and synthesis maps the instance to the Liberty
-cell.
+benches simulate the kit's own Verilog of the clock gate, `sg13g2_stdcell.v` with its primitives in
+`sg13g2_udp.v`. Icarus prints a 'sorry' for each edge path with ifnone in the cell library and drops those
+paths, and Verilator builds the pair for the co-simulation with its warning on specify blocks turned off.
 
 `logic` compiles `rtl/offset_search.sv` with `benches/logic_bench.sv` in Icarus. The bench closes the loop
 around a behavioural model.
@@ -315,6 +316,7 @@ clock gate, in a core of 8,404 um².
 | `strobe` | input | comparator clock from `offset_search` |
 | `decision` | output | 1 when `outp` is above `outn` |
 | `pd` | input | power-down, high turns every analog block off; it also goes to `offset_search` |
+| `acquire` | input | high for at most the first 10 ns of a burst's preamble, shorts the low-pass resistor |
 
 The switch drivers of the trim DAC sit on a rail filtered from vdd, so the code and `done` inputs may come from
 kit buffers on vdd. `pd` drives the TIA's 500 um switch gate directly, about 1 pF.
@@ -337,8 +339,10 @@ states it in DR21:
 - Balance. The level mean, filtered by a one-pole low-pass at the fastest corner (16.24 MHz, a time constant
   of 9.8 ns or 49 symbols), stays within 0.2 step of the centre of the four levels.
 - Run length. No symbol repeats more than 8 times.
-- Settling. Data is valid 5 low-pass time constants after the carrier starts, 82 ns at tt and 124 ns at the
-  slowest corner.
+- Preamble. A burst starts with a preamble of alternating inner levels (1 and 2) for at least 12 ns, with
+  `acquire` high for at most its first 10 ns. Data is valid 2 ns after `acquire` falls. Without `acquire`,
+  data is valid 5 low-pass time constants after the carrier starts, 82 ns at tt and 124 ns at the slowest
+  corner.
 
 `pam4.requirement` checks a pattern against the first two (`python3 -m pam4.requirement FILE`). Gray-mapped
 PRBS7 meets them, with the filtered mean within 0.17 step and runs of at most 4 symbols. Plain PRBS15 does
@@ -355,8 +359,9 @@ The tests of the measurement package:
 
     make test
 
-The runs behind the datasheet's plots (`eye`, `ac` and `psrr` at tt and ss_hot, `trim` over 40 seeds at ss_cold
-and `model` at every corner, all on the extracted core, about 60 CPU minutes), then the plots:
+The runs behind the datasheet's plots (`eye`, `ac` and `psrr` at tt and ss_hot, `acquire` at tt and ss_cold,
+`trim` over 40 seeds at ss_cold and `model` at every corner, all on the extracted core, about 70 CPU minutes),
+then the plots:
 
     make datasheet
 

@@ -7,8 +7,9 @@ shunt-feedback TIA turns the collector current into a voltage, an RC low-pass ta
 a resistively loaded differential pair, and a 6-bit R-2R current-steering DAC cancels the output offset. The
 DAC code is set at start-up by a successive-approximation search in SystemVerilog (`offset_search`), which reads
 the sign of the offset from a preamplified latched comparator. The low-pass returns its capacitor to a tap in the
-TIA's feedback resistor, so the reference carries the TIA output's share of supply ripple, and the input `pd`
-turns every block and the search off.
+TIA's feedback resistor, so the reference carries the TIA output's share of supply ripple. The input `acquire`
+shorts the low-pass resistor during a burst's preamble, so that data is valid about 12 ns after the carrier
+starts, and the input `pd` turns every block and the search off.
 
 The detector and the TIA are drawn and extracted with capacitance only. The low-pass, converter, DAC,
 comparator and bias are simulated from their schematics.
@@ -26,6 +27,7 @@ comparator and bias are simulated from their schematics.
 | `strobe` | input | comparator clock from `offset_search` |
 | `decision` | output | 1 when `outp` is above `outn` |
 | `pd` | input | power-down, high turns every analog block off |
+| `acquire` | input | high for at most the first 10 ns of a burst's preamble, shorts the low-pass resistor; from a kit buffer on vdd |
 
 `offset_search` has these pins:
 
@@ -58,8 +60,9 @@ the user's data:
 - Balance. The level mean, filtered by a one-pole low-pass at 16.24 MHz (a time constant of 49 symbols), stays
   within 0.2 step of the centre of the four levels.
 - Run length. No symbol repeats more than 8 times.
-- Settling. Data is valid 5 low-pass time constants after the carrier starts, 82 ns at tt and 124 ns at
-  ss_cold.
+- Preamble. A burst starts with at least 12 ns of alternating inner levels (1 and 2), with `acquire` high for
+  at most its first 10 ns. Data is valid 2 ns after `acquire` falls. With `acquire` held low, data is valid
+  5 low-pass time constants after the carrier starts, 82 ns at tt and 124 ns at ss_cold.
 
 Gray-mapped PRBS7 meets these (0.17 step, runs of at most 4 symbols). Plain PRBS15 does not (0.61 step from
 seed 1) and needs a DC-balancing line code. `python3 -m pam4.requirement` checks a pattern.
@@ -73,7 +76,9 @@ seed 1) and needs a DC-balancing line code. `python3 -m pam4.requirement` checks
    then sets each bit from the MSB, waits 2 cycles, strobes the comparator and keeps the bit when `decision` is 0.
 4. `done` rises after the sixth bit and the DAC adds its half LSB. Code k adds (k - 32 + done/2) LSB to the
    output, with an LSB of 1.47 to 1.55 mV over the corners (the `model` runs of the CI run below).
-5. The carrier starts. Data is valid once the low-pass has settled, as above.
+5. `acquire` rises (0.5 ns before the carrier in the benches), and the burst starts with its preamble.
+   `acquire` falls at most 10 ns after the carrier starts, the preamble runs on for 2 ns, and data is valid
+   from then (see Burst acquisition below).
 
 In the `function` run at tt of the CI run below, the search ended 2.895 us after the supply started, on code
 31, and left -0.79 mV at the output. The whole circuit then decoded its 64-symbol window with no symbol error and
@@ -97,6 +102,27 @@ which outlasts the wake-up, and a finished one keeps its code.
 
 The clock into `offset_search` keeps its tree and three flops toggling in power-down, so a user who stops it
 saves most of the search's current.
+
+### Burst acquisition
+
+The reference follows the TIA output's mean through the low-pass, whose time constant is 16 to 25 ns over the
+corners. For a burst, `acquire` shorts the low-pass resistor with a 44 um PMOS switch while the link sends a
+preamble of alternating inner levels, whose mean is the centre of the four levels.
+
+1. `acquire` rises and the carrier starts with the preamble, levels 1 and 2 in turn, one symbol each.
+2. The reference settles to the preamble's mean with the fast time constant below.
+3. `acquire` falls at most 10 ns after the carrier starts. The switch opens on a gate ramp, a dummy takes back
+   its channel charge, and the normal corner holds.
+4. The preamble runs on for 2 ns, and data is valid from then.
+
+| quantity | limit | worst figure | CI run |
+|---|---|---|---|
+@@DS_ACQUIRE@@
+
+A step here is the specification's 20 mV at the output referred to the converter input through the converter's
+gain. The error is released at three points of the preamble's period, and the worst release adds the part common
+to all of them and the held ripple's amplitude. The `function` bench runs this sequence at every corner, with
+12 ns of preamble and 64 symbols of data, and decodes every symbol.
 
 ## Results
 
@@ -225,6 +251,12 @@ The differential output per volt of supply ripple at `vdd`, with no carrier and 
 current, at tt and ss_hot (`psrr`). The line marks -20 dB.
 
 ![supply rejection](psrr.png)
+
+The reference less the TIA output during a burst at tt and ss_cold, each averaged over one period of the
+preamble, in steps (`acquire`, the release at 0 ps of the period). The carrier starts at 0 ns with `acquire`
+high, the dotted lines mark `acquire` falling, and the grey band is 0.1 step either side.
+
+![burst acquisition](acquire.png)
 
 The differential output noise density with no carrier, from `.noise`, and its integral from 10 MHz to 10 GHz
 (`eye`). ngspice devices are silent in transient, so the noise is an estimate from `.noise` at the no-carrier
