@@ -368,3 +368,116 @@ revision, with the detector and TIA extracted.
      - The current-steering DAC and the smaller extracted TIA cut the cost of
        a time point. The planted faults stay on short benches.
      - The CI time in the README: 37 min 40 s, missed.
+
+Review of the fourth revision and reading of the fifth
+------------------------------------------------------
+
+The fourth revision's review found DR31 to DR36 in the built design, and one
+reading of the fifth revision's plan DR37 to DR40. The CI run is the
+clean-clone ``.ci/run`` of this revision, with the detector and TIA
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR31
+     - ``psrr`` at corners where transistors and passives part gave -17.4 dB
+       at 1 GHz (ff with wcs passives, ss at 1.32 V and -20 C), since fixed
+       capacitors cancel a residue that follows the MOS devices and RD.
+     - the -20 dB budget at a real pairing of process corners
+     - Not fixed. The residue was traced to the TIA output's lead over the
+       tap, which scales with the output's share of the ripple (0.23 to 0.54
+       over the corners), against the converter's share. Every capacitor
+       injects in proportion to one less that share, so no passive
+       correction tracks it. Three attempts at a device correction failed
+       (design notes), and the fixed 96 fF and 20 fF stay.
+     - ``psrr`` in ``make crossed`` at the six crossed corners, ``sf`` and
+       ``fs``: -17.91 dB at worst (ss with bcs passives at -20 C), with five of ten
+       crossings missing -20 dB, after the CI run. On the pending list with its best figure.
+   * - DR32
+     - The model read 2 to 6% low at every corner since the tap.
+     - the plan's 3%
+     - The detector's steps are flatter than one eta gives. The model's
+       detector now solves its law with a series resistance fitted to the
+       four levels, the detector deck loads the collector with the TIA, the
+       converter is fitted from steps at the staircase's rate, and the TIA
+       carries its port resistances.
+     - ``model_agreement`` in CI: 0.06 to 0.92%.
+   * - DR33
+     - A ``function`` run at tt took 122,144 accepted and 42,543 rejected
+       time points, 26 minutes in CI.
+     - the 30-minute aim
+     - The burst's preamble under ``acquire`` cuts the carrier window from
+       66 to 24.8 ns. The rejected points are the step control's on the
+       carrier (0.37 for each accepted point in the carrier against 0.12 in
+       the search), and a maximum step that removes them costs as many
+       accepted points, so the window is the lever.
+     - Counts before and after in the README, and the CPU time of the two
+       runs side by side: 419.8 s against 874.9 s, 0.48.
+   * - DR34
+     - Records describe an earlier circuit.
+     - figures a user reads beside the rows
+     - Every record is rerun once on the final circuit, with every leaf
+       extracted, in the next revision. ``dac-settling`` was rerun on this
+       one.
+     - Not covered yet: the README names each record's revision, and the
+       pending list holds the rerun.
+   * - DR35
+     - ``dac_settling`` stopped once at ``ff_hot`` on an invalid plot
+       reference in its ``done`` figure.
+     - record reliability
+     - The deck read ``done`` through a second analysis and plot names. It
+       now sweeps code 32 with ``done`` high as the last point of its static
+       sweep, so no line names a plot. The stop was not seen again in five
+       runs of the old deck.
+     - ``dac-settling`` twice at every corner with no error (README).
+   * - DR36
+     - The logic benches simulated the search with a hand-written clock gate.
+     - the cell that the flow places is not the one verified
+     - The ``logic`` bench and both co-simulation models take the kit's
+       ``sg13g2_lgcp_1`` with its primitives, in Icarus and in Verilator.
+       The hand-written model is gone.
+     - ``logic`` in CI: 0 failures in 10,887 searches, and the planted logic fault 19,706
+       failures.
+   * - DR37
+     - The preamble's ripple is held when the switch opens, up to 0.12 step
+       with outer levels at ``ff_hot``.
+     - the acquisition target and ``function``'s slicer
+     - A preamble of inner levels, a fast time constant of 1.26 to 2.26 ns,
+       and a gate ramp with a dummy driven from it.
+     - ``acquire_error`` in CI, released at three phases at every corner:
+       0.061 step at worst (``ff_cold``).
+   * - DR38
+     - The tap's resistance sits in the fast path, and the model, whose TIA
+       drove the low-pass through 1 ohm, would acquire twice as fast.
+     - the acquisition target and the model's burst
+     - The switch is sized against the settling that the bench measures
+       after a current step with the TIA in the loop, which leaves 1.3 ns
+       at ``ss_hot`` even for an ideal switch, since the capacitor then sits
+       across the upper part of RF. The model's TIA has its output and tap
+       resistances and its low-pass takes ``acquire``.
+     - ``acquire_time_constant`` in CI: 1.26 to 2.26 ns, and the model's figure
+       beside it in the README.
+   * - DR39
+     - The plan's example fixes for supply rejection break the step, noise,
+       power or bandwidth.
+     - step, noise, power, bandwidth
+     - The capacitor stays on the tap. No replica TIA and no PMOS source
+       load was built.
+     - Every row at the five corners in CI.
+   * - DR40
+     - Little of the CI budget is left for five more extracted leaves.
+     - the CI budget
+     - ``function`` halved, the eye decks step at 0.5 ps and ``startup`` at
+       5,000 points a run. The extracted detector and TIA hold 47
+       capacitors, 14 of them under 0.1 fF and 0.4 fF in all, which join
+       nodes that devices already join and cost no unknown, so no threshold
+       was set. The cost of a time point on the fully extracted IP is
+       measured when every leaf is drawn.
+     - The CI time in the README: 21 min 06 s and 121 CPU minutes.

@@ -54,8 +54,8 @@ comparator and bias are simulated from their schematics.
 | search clock | 100 MHz |
 
 The reference is the mean of the TIA output, so the data must keep its mean where it is. The low-pass corner
-lies between 6.40 MHz (ss_cold) and 16.24 MHz (ff_hot) in the `model` bench's block simulations. We require of
-the user's data:
+lies between 6.39 MHz (ss_cold) and 16.23 MHz (ff_hot) in the `model` bench's block simulations of the CI run
+below, and the requirement keeps the 16.24 MHz of the earlier revision's run. We require of the user's data:
 
 - Balance. The level mean, filtered by a one-pole low-pass at 16.24 MHz (a time constant of 49 symbols), stays
   within 0.2 step of the centre of the four levels.
@@ -81,8 +81,8 @@ seed 1) and needs a DC-balancing line code. `python3 -m pam4.requirement` checks
    from then (see Burst acquisition below).
 
 In the `function` run at tt of the CI run below, the search ended 2.895 us after the supply started, on code
-31, and left -0.79 mV at the output. The whole circuit then decoded its 64-symbol window with no symbol error and
-drew 12.31 mW.
+31, and left -0.79 mV at the output. The burst then started with 12 ns of preamble, `acquire` high for its
+first 9.90 ns, and the whole circuit decoded its 64 symbols of data with no symbol error and drew 12.31 mW.
 
 ### Power-down
 
@@ -117,7 +117,11 @@ preamble of alternating inner levels, whose mean is the centre of the four level
 
 | quantity | limit | worst figure | CI run |
 |---|---|---|---|
-@@DS_ACQUIRE@@
+| fast time constant with `acquire` high | at most 2.5 ns | 2.26 ns at ss_hot (1.70 at tt, 1.26 at ff_cold) | `acquire` |
+| reference error 2 ns after `acquire` falls, worst of the releases | at most 0.1 step | 0.061 step at ff_cold (0.016 at tt) | `acquire` |
+| injection and leakage of the switch | at most 0.05 step | 0.027 step at ff_hot (0.001 at tt) | `acquire` |
+| base bias moved during the preamble | none set | 29 to 49 uV | `acquire` |
+| carrier window of a burst to the end of 64 decoded symbols | none set | 24.8 ns, no symbol error at every corner | `function` |
 
 A step here is the specification's 20 mV at the output referred to the converter input through the converter's
 gain. The error is released at three points of the preamble's period, and the worst release adds the part common
@@ -132,35 +136,53 @@ slow transistors and worst-case passives and HBT, 85 C and -20 C), and ff_cold a
 transistors and best-case passives and HBT, -20 C and 85 C). A row runs at all five unless its bench column
 names fewer.
 
-The CI run is the `signoff run` of `.ci/run` on a clean clone of revision e86eb10, with the detector and TIA
-extracted. The schematic table of the earlier revision no longer describes this circuit and was not rerun. One
-`eye` run at ss_hot with every block on its schematic gave a smallest step of 27.31 mV, a ratio of 0.959 and an
-SNR of 30.72 dB.
+The CI run is the `signoff run` of `.ci/run` on a clean clone of revision 2cc6d7b, with the detector and TIA
+extracted. The schematic table of an earlier revision no longer describes this circuit and was not rerun. One
+`eye` run at ss_hot of this revision with every block on its schematic gave a smallest step of 27.12 mV, a
+ratio of 0.960 and an SNR of 30.88 dB.
 
 ### Extracted core
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
-| smallest eye step | at least 20 mV | 27.17 mV at ss_hot (42.14 at tt) | `eye` |
-| step ratio | at least 0.7 | 0.952 at ff_hot (0.968 at tt) | `eye` |
-| SNR, 10 MHz to 10 GHz, estimated from .noise | at least 27 dB | 30.87 dB at ss_hot (35.00 at tt) | `eye` |
-| bandwidth, collector node to output | at least 3.5 GHz | 4.31 GHz | `ac` at ss_hot |
-| bandwidth, stretch | at least 5 GHz | 4.31 GHz, missed | `ac` at ss_hot |
-| offset after the search | within 4 mV in 38 of 40 seeds | 40 of 40, from -2.91 to +1.54 mV | `trim`, 40 seeds at ss_cold |
-| offset before the search | reported | sigma 10.97 mV, from -29.8 to +17.4 mV | same runs |
+| smallest eye step | at least 20 mV | 27.00 mV at ss_hot (41.98 at tt) | `eye` |
+| step ratio | at least 0.7 | 0.954 at ff_hot (0.968 at tt) | `eye` |
+| SNR, 10 MHz to 10 GHz, estimated from .noise | at least 27 dB | 31.03 dB at ss_hot (35.18 at tt) | `eye` |
+| bandwidth, collector node to output | at least 3.5 GHz | 4.09 GHz | `ac` at ss_hot |
+| bandwidth, stretch | at least 5 GHz | 4.09 GHz, missed | `ac` at ss_hot |
+| offset after the search | within 4 mV in 38 of 40 seeds | 40 of 40, from -2.59 to +2.11 mV | `trim`, 40 seeds at ss_cold |
+| offset before the search | reported | sigma 8.32 mV, from -16.6 to +15.3 mV | same runs |
 | power while receiving data | at most 13 mW | 12.31 mW | `function` at tt |
 | symbol errors, typical corner | none | 0 | `function` at tt |
 | symbol errors, every corner | none | 0 at every corner | `function` |
-| TIA phase margin | at least 45 degrees | 95.9 degrees at ff_cold | `stability` |
+| TIA phase margin | at least 45 degrees | 98.5 degrees at ff_cold | `stability` |
 | bias start-up, 10 ns ramp | at most 1000 ns | 333 ns at ss_cold | `startup` |
 | bias start-up, 100 us ramp | at most 1000 ns | settled before 1.0 V at every corner | `startup` |
-| low-pass corner, block simulation | 5 to 20 MHz | 6.40 MHz at ss_cold, 16.24 MHz at ff_hot | `model` |
-| supply ripple to the output, 1 MHz to 1 GHz, no carrier and top level | at most -20 dB | -21.17 dB at ss_cold (-22.19 at tt) | `psrr` |
+| low-pass corner, block simulation | 5 to 20 MHz | 6.39 MHz at ss_cold, 16.23 MHz at ff_hot | `model` |
+| supply ripple to the output, 1 MHz to 1 GHz, no carrier and top level | at most -20 dB | -21.00 dB at ss_cold (-22.79 at tt) | `psrr` |
+| fast time constant with `acquire` high | at most 2.5 ns | 2.26 ns at ss_hot (1.70 at tt) | `acquire` |
+| reference error 2 ns after `acquire` falls, worst release | at most 0.1 step | 0.061 step at ff_cold (0.016 at tt) | `acquire` |
+| switch injection and leakage | at most 0.05 step | 0.027 step at ff_hot (0.001 at tt) | `acquire` |
 | supply current in power-down | at most 10 uA | 2.29 uA at ff_hot | `powerdown` |
 | wake-up from `pd` falling | at most 1000 ns | 746 ns at ss_cold | `powerdown` |
 
 The extracted core meets every binding row and the rows beyond the specification. The stretch bandwidth is
 missed.
+
+Where transistors and passives part, supply rejection misses the plan's -20 dB near 1 GHz, since the fixed
+capacitors that cancel the residue there do not follow the MOS devices. `psrr` after the CI run, on the same
+revision and view:
+
+| corner | worst |
+|---|---|
+| `ss_cold_high`, ss at 1.32 V and -20 C | -18.86 dB at 1 GHz |
+| `ff_hot_low`, ff at 1.08 V and 85 C | -25.75 dB |
+| `tt_passives_slow`, `tt_passives_fast` | -20.87 dB at 1 GHz, -23.89 dB |
+| `ss_passives_fast`, ss with bcs passives at 1.08 V and 85 C | -19.54 dB at 1 GHz |
+| `ff_passives_slow`, ff with wcs passives at 1.32 V and -20 C | -18.47 dB at 1 GHz |
+| `sf`, `fs` at typical passives | -22.59 dB, -22.84 dB |
+| ff with wcs passives at 1.32 V and 85 C | -18.57 dB at 1 GHz |
+| ss with bcs passives at 1.08 V and -20 C, top level | -17.91 dB at 1 GHz |
 
 ### Model
 
@@ -170,14 +192,15 @@ runs of the CI run.
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
-| smallest staircase step, model against transistors | within 10% | 6.02% at ff_cold (4.11% at tt) | `model` |
-| low-pass corner, lower limit | at least 5 MHz | 6.40 MHz at ss_cold | `model`, block simulation of the low-pass |
-| low-pass corner, upper limit | at most 20 MHz | 16.24 MHz at ff_hot | `model`, block simulation of the low-pass |
+| smallest staircase step, model against transistors | within 10% | 0.92% at ss_hot (0.37% at tt) | `model` |
+| low-pass corner, lower limit | at least 5 MHz | 6.39 MHz at ss_cold | `model`, block simulation of the low-pass |
+| low-pass corner, upper limit | at most 20 MHz | 16.23 MHz at ff_hot | `model`, block simulation of the low-pass |
 | long PRBS, 4,007 PRBS7 symbols decoded with fixed thresholds | no symbol error | 0 at every corner | `model` |
 
-The plan aims at 3% for the model, which tt, ss_cold and ff_cold miss. The model's step reads low at every
-corner. Plain PRBS15 at the fastest low-pass corner gives 30 to 33 errors in 4,007 symbols at every corner, and
-gates nothing, since it breaks the data requirement.
+The model meets the plan's 3% at every corner. Its fast time constant with `acquire` high lies within 1.6% of
+the transistors' (1.28 against 1.26 ns at ff_cold, 2.25 against 2.26 ns at ss_hot). Plain PRBS15 at the fastest
+low-pass corner gives 21 to 25 errors in 4,007 symbols at every corner, and gates nothing, since it breaks the
+data requirement.
 
 ### Logic
 
@@ -185,7 +208,7 @@ The search logic has no analog corner. Its bench and flow ran once each, outside
 
 | row | limit | figure | bench |
 |---|---|---|---|
-| self-checking bench, reset and power-down tests in Icarus | no failure | 0 failures in 10,882 searches, 440 resets and 480 power-downs | `logic` |
+| self-checking bench with the kit's clock gate, reset and power-down tests in Icarus | no failure | 0 failures in 10,887 searches, 440 resets and 480 power-downs | `logic` |
 | slack of the routed search, slow and fast corners, 5% derate | at least 0 ns | 0.100 ns, hold at the fast corner (setup 4.57 ns at the slow corner) | `flow` |
 | router violations | none | 0 | `flow` |
 
@@ -200,11 +223,12 @@ a large swing, from an LNA, before it.
 
 We use the npn13G2 pair for two reasons:
 
-- At 127 GHz the HBT keeps most of the base swing on its junction. The fit below gives 0.78 of the base swing on
-  the junction at tt and 0.77 at ss_hot, on the extracted detector.
-- The collector current of the pair follows 2 Ic0 I0(ηA/Vt), whose second-order term depends only on Ic0 and
-  the temperature. A replica sets Ic0, so the square term is well defined at every corner, and the pair needs
-  about a tenth of the published swing.
+- At 127 GHz the HBT keeps most of the base swing on its junction. The fit below gives 0.93 of the base swing on
+  the junction at tt and 0.89 at ss_hot, on the extracted detector.
+- The collector current of the pair follows i = 2 Ic0 I0(ηA/Vt) exp(-(i - 2 Ic0)R/Vt), where the rise of the
+  mean current across the pair's effective series resistance R lowers the junctions' bias. Its second-order
+  term depends only on Ic0, R and the temperature. A replica sets Ic0, so the square term is well defined at
+  every corner, and the pair needs about a tenth of the published swing.
 
 We did not simulate a CMOS squarer in this kit.
 
@@ -213,28 +237,29 @@ We did not simulate a CMOS squarer in this kit.
 | squaring devices | two NMOS, gates at threshold, 0.32 V common mode (Section V-B) | two npn13G2 of 8 units each, emitters grounded, Ic0 set by an 8-unit replica |
 | carrier at the squarer | 0.2 to 0.63 V amplitude, after a 10 dB LNA (Sections V-A, V-B) | 10 to 40 mV at each base, 20 to 80 mV between the bases, no LNA |
 | square law | output follows the square of the input swing up to about 0.5 V, then saturates (Section V-B) | current steps between the four levels equal within 2% |
-| baseband output | 20 to 150 mV at the self-mixer output (Section V-B) | -62.9 to +65.9 mV differential at tt, -36.9 to +46.4 mV at ss_hot |
-| detector current step per level | not given | 117.5, 119.4 and 119.6 uA at tt, 67.1, 68.0 and 67.9 uA at ss_hot |
-| eta | not applicable | 0.784 at tt, 0.765 at ss_hot |
+| baseband output | 20 to 150 mV at the self-mixer output (Section V-B) | -62.8 to +65.5 mV differential at tt, -36.7 to +46.0 mV at ss_hot |
+| detector current step per level | not given | 117.3, 119.2 and 119.4 uA at tt, 67.0, 67.9 and 67.8 uA at ss_hot |
+| eta, R | not applicable | 0.927 and 8.2 ohm at tt, 0.894 and 11.1 ohm at ss_hot |
 | Ic0 | not applicable | 468 uA at tt, 412 uA at ss_hot |
-| bandwidth | TIA 30 GHz, for 10 GBd (Section V-C) | 5.07 GHz at tt and 4.31 GHz at ss_hot, collector node to output, for 5 GBd |
-| output noise | 1 mV rms over 30 GHz at the self-mixer output (Section V-C) | 749 uV rms at tt, 777 uV at ss_hot, 10 MHz to 10 GHz at the differential output |
-| SNR | 22 to 39 dB at the self-mixer output, by channel alignment (Section V-C) | 35.00 dB at tt, 30.87 dB at ss_hot, smallest step over output noise |
+| bandwidth | TIA 30 GHz, for 10 GBd (Section V-C) | 4.80 GHz at tt and 4.09 GHz at ss_hot, collector node to output, for 5 GBd |
+| output noise | 1 mV rms over 30 GHz at the self-mixer output (Section V-C) | 731 uV rms at tt, 758 uV at ss_hot, 10 MHz to 10 GHz at the differential output |
+| SNR | 22 to 39 dB at the self-mixer output, by channel alignment (Section V-C) | 35.18 dB at tt, 31.03 dB at ss_hot, smallest step over output noise |
 | power | self-mixer 2.3 mW, converter 2.4 mW, LNA 24 mW (Table II) | 12.31 mW for the whole circuit at tt |
 
 The published figures are those of the sections named. Ours come from the extracted core, in the datasheet runs
 named under Plots. The detector steps, eta and Ic0 come from the `eye` staircase, where each level is held for 1.5 ns at the bases
 within 0.05% of its target. `doc/plots.py` takes the mean collector current over the last 0.6 ns of each
-level and fits eta to the three steps by least squares, with the run's Ic0 and temperature, as the `model`
-bench does on its own detector deck. That law then gives each level within 0.7%. The baseband output levels,
+level and fits eta and R to the four currents by least squares, with the run's Ic0 and temperature, as the
+`model` bench does on its own detector deck. That law then gives each level within 0.1 uA. The baseband output levels,
 the noise and the SNR come from the same runs' eye and `.noise`, and the bandwidth from their `ac` runs.
 
 ## Plots
 
 `doc/plots.py` draws every plot below from the datasheet runs (`make plots`, or `make datasheet` to make the runs
 first). The PNG files are generated and committed with it. For this revision the datasheet runs are the `eye`,
-`psrr`, `trim` and `model` runs of the CI run, gathered under `build/records/datasheet`, and `ac` runs at tt and
-ss_hot of the same revision, since CI runs `ac` at ss_hot only. All have the detector and TIA extracted.
+`psrr`, `acquire`, `trim` and `model` runs of the CI run, gathered under `build/records/datasheet`, and `ac` runs
+at tt and ss_hot of the same revision, since CI runs `ac` at ss_hot only. All have the detector and TIA
+extracted.
 
 The eye of the PRBS pattern, 64 symbols after an 8-symbol lead-in, folded about the sampling instant at tt and
 ss_hot (`eye`). The ticks mark the mean of each level.
