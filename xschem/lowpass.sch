@@ -78,4 +78,4 @@ C {lab_pin.sym} 1060 -90 0 1 {name=l31 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1060 -60 0 1 {name=l32 sig_type=std_logic lab=out}
 T {C1 is 72.8 um a side, about 40 fF less than 73 um at ff_hot. The switch's junction and gate
 and the dummy add 57 fF there and the switch's leakage lowers R by 0.2%,
-so that the fastest corner stays at 16.24 MHz} 60 -420 0 0 0.3 0.3 {}
+so that the fastest corner stays at 16.23 MHz against 16.24 before} 60 -420 0 0 0.3 0.3 {}
