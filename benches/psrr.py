@@ -9,8 +9,8 @@ def main():
     prepare(folder)
 
     # TOP LEVEL COLLECTOR CURRENT
-    # The detector deck of the model bench holds the collector at its
-    # no-carrier voltage and gives the mean current at each carrier level.
+    # The detector deck of the model bench loads the collector with the TIA,
+    # as in the whole circuit, and gives the mean current at each carrier level.
     log = run_deck(folder, "model_tia", "benches/model_tia.sp")
     write_operating_point(folder, {"collector_v": printed(log, "collector_v"), "tout_v": printed(log, "tout_v")})
     log = run_deck(folder, "model_detector", "benches/model_detector.sp")

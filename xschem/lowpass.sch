@@ -52,6 +52,8 @@ C {lab_pin.sym} 660 330 0 1 {name=l13 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 300 0 0 {name=l14 sig_type=std_logic lab=acquire}
 C {lab_pin.sym} 660 270 0 1 {name=l15 sig_type=std_logic lab=in}
 C {lab_pin.sym} 660 300 0 1 {name=l16 sig_type=std_logic lab=in}
+T {MCLOSE, 2 um, brings the switch's gate within 0.08 V of vss 0.19 ns after acquire rises
+at ss_hot, inside the 0.5 ns by which acquire leads the carrier} 560 480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 420 0 0 {name=MCLOSE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 390 0 1 {name=l17 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 420 0 0 {name=l18 sig_type=std_logic lab=acquire}
