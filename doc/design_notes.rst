@@ -1098,14 +1098,16 @@ tt.
 Cost of a whole-circuit run
 ---------------------------
 
-A ``function`` run at tt spent 109,698 of its 122,068 accepted time points and
+A ``function`` run at tt (extracted detector and TIA, revision 222629d) spent
+109,698 of its 122,068 accepted time points and
 41,094 of its 42,525 rejected ones in its 66 ns of carrier, and 12,370 and
 1,431 in the 3 us of power-up and search before it. We counted each phase in a
 copy of the deck that stops at 2.999 us, prints ngspice's ``rusage`` and
 resumes. The carrier took 13.1 points a cycle from its first nanosecond on.
 
 Scratch decks of 3 ns of carrier on the whole circuit at tt, with the code
-held, gave the cause of both figures:
+held (``signoff sim``, extracted detector and TIA), gave the cause of both
+figures:
 
 - With no XSPICE instance in the deck, the step control took 5.6 points a
   carrier cycle and rejected 30% of its tries, and the TIA output less its tap

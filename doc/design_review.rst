@@ -459,7 +459,7 @@ extracted.
      - the acquisition target and the model's burst
      - The switch is sized against the settling that the bench measures
        after a current step with the TIA in the loop, which leaves 1.3 ns
-       at ``ss_hot`` even for an ideal switch, since the capacitor then sits
+       at ``ss_hot`` even for an ideal switch (scratch deck, extracted core), since the capacitor then sits
        across the upper part of RF. The model's TIA has its output and tap
        resistances and its low-pass takes ``acquire``.
      - ``acquire_time_constant`` in CI: 1.26 to 2.26 ns, and the model's figure

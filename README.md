@@ -105,10 +105,12 @@ low-pass resistor, and when it falls the switch opens on a gate ramp and the nor
 
 - The switch sits in `lowpass`, with its driver between the TIA output and vss, so it is off whenever
   `acquire` is low, even with no supply. Its inner drain, the smaller junction, sits on the TIA output, which
-  sets the bandwidth. It costs 0.22 GHz of bandwidth at ss_hot.
+  sets the bandwidth. It costs 0.22 GHz of bandwidth at ss_hot (`ac` with and without the switch, extracted
+  detector and TIA).
 - With the switch on, the 8 pF capacitor sits across the upper part of RF and the reference settles through
-  the TIA's loop, which alone leaves about 1.3 ns at ss_hot. The switch is sized against that settling, not
-  against the plan's RC estimate, and gives 1.26 to 2.26 ns over the corners.
+  the TIA's loop, which alone leaves about 1.3 ns at ss_hot (a scratch deck with an ideal resistor in place of
+  the switch, extracted detector and TIA). The switch is sized against that settling, not against the plan's RC
+  estimate, and gives 1.26 to 2.26 ns over the corners (CI run).
 - The switch opens on a ramp from a 4 um pull-up, and a 17.5 um dummy, driven by an inverter from the switch's
   gate, takes back the channel charge that the ramp leaves on the capacitor. C1 is trimmed to 72.8 um a side
   for the switch's capacitance, so the filter corner rows do not move.
@@ -133,9 +135,9 @@ phases and the amplitude of the held ripple. In the CI run:
 | ff_hot | 1.30 | 1.32 | 0.039 | 0.027 |
 
 The limits are the project's own: 2.5 ns, 0.1 step and 0.05 step. The worst error, at ff_cold, is mostly
-the held ripple (0.035 step), since the fast corners acquire fastest. The base bias (its 1 kohm and 48 pF filter)
-moves by 29 to 49 uV during the preamble (CI run), and in longer scratch runs of an earlier switch the reference drifted
-by about 0.01 step over the next 50 ns as the filter settles.
+the held ripple (0.035 step), since the fast corners acquire fastest. The base bias (its 1 kohm and 48 pF
+filter) moves by 29 to 49 uV during the preamble (CI run). In longer scratch runs of an earlier switch the
+reference drifted by about 0.01 step over the next 50 ns as the filter settles (extracted detector and TIA).
 
 The `function` bench runs the burst as a user would: power-up, the search with no carrier, then 12 ns of
 preamble with `acquire` high for its first 9.88 to 9.94 ns, and 64 symbols of PRBS data, all decoded. The
@@ -166,7 +168,8 @@ In the CI run:
 
 Where transistors and passives part, the fixed capacitors no longer cancel the residue near 1 GHz. `make crossed`
 runs `psrr` at the six crossed corners and at `sf` and `fs` (typical passives, 1.2 V, 27 C). We ran the same
-line after the CI run, on the same revision, and the last two crossings with `--at temp`:
+line after the CI run, on the same revision with the detector and TIA extracted, and the last two crossings with
+`--at temp`:
 
 | corner | worst |
 |---|---|
@@ -290,7 +293,7 @@ with the detector and the TIA extracted and the other blocks on their schematics
 | plain PRBS15 at 16.24 MHz, errors and wander | 25, 0.61 step | 25, 0.61 | 25, 0.61 | 24, 0.61 | 21, 0.62 |
 
 Since the low-pass returned its capacitor to the tap, the model with one eta had read 2 to 6% low at every corner
-(6.02% at ff_cold in the CI run of revision e86eb10). The block split showed the cause in the detector: its steps
+(6.02% at ff_cold in the CI run of revision e86eb10, extracted detector and TIA). The block split showed the cause in the detector: its steps
 are flatter than I0 with one eta makes them, and the model's bottom step, the smallest, lay 4 to 6% under the
 transistors'. The law with a series resistance, the detector deck loaded by the TIA, the converter fitted at the
 staircase's rate and the TIA's port resistances bring every corner within the plan's 3% (design notes). The bench
@@ -549,8 +552,8 @@ Three changes made the difference:
 - The eye decks step the carrier at up to 0.5 ps in place of 0.4 ps, which moves the smallest step by 0.15%.
 - The `startup` deck takes 5,000 steps a run in place of 20,000, which moves its settling time by 2 ns at most.
 
-ngspice's counts of a `function` run at tt, before (revision 222629d, the fourth revision) and after (revision
-2cc6d7b), split at 2.999 us by a copy of the deck that stops there, prints `rusage` and resumes. The two runs ran
+ngspice's counts of a `function` run at tt with the detector and TIA extracted, before (revision 222629d, the
+fourth revision) and after (revision 2cc6d7b), split at 2.999 us by a copy of the deck that stops there, prints `rusage` and resumes. The two runs ran
 side by side on this machine, and a second copy of the new run followed the first so that the old one had a
 neighbour throughout.
 
