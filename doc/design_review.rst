@@ -373,9 +373,9 @@ Review of the fourth revision and reading of the fifth
 ------------------------------------------------------
 
 The fourth revision's review found DR31 to DR36 in the built design, and one
-reading of the fifth revision's plan DR37 to DR40. The CI run is the
-clean-clone ``.ci/run`` of this revision, with the detector and TIA
-extracted.
+reading of the fifth revision's plan DR37 to DR40. DR41 was filed against
+the built search after the CI run. The CI run is the clean-clone ``.ci/run``
+of this revision, with the detector and TIA extracted.
 
 .. list-table::
    :header-rows: 1
@@ -481,3 +481,10 @@ extracted.
        was set. The cost of a time point on the fully extracted IP is
        measured when every leaf is drawn.
      - The CI time in the README: 21 min 06 s and 121 CPU minutes.
+   * - DR41
+     - A reset that sees no rising ``clk`` edge can block every strobe,
+       ending the search on code 0 or 63.
+     - 4 mV offset
+     - Datasheet and README require ``rst_n`` low across a rising ``clk``
+       edge.
+     - No bench covers it.

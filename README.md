@@ -420,8 +420,10 @@ The switch drivers of the trim DAC sit on a rail filtered from vdd, so the code 
 kit buffers on vdd. `pd` drives the TIA's 500 um switch gate directly, about 1 pF.
 
 `offset_search` (in `rtl/`) has `clk` (100 MHz), `rst_n`, `pd`, `decision`, `code[5:0]`, `strobe` and `done`. While
-`rst_n` is low the code is held at 32. After `rst_n` rises it waits `WAIT_CYCLES` cycles (256 by default), then
-sets each bit from the MSB, waits 2 cycles, strobes the comparator and keeps the bit when `decision` is 0.
+`rst_n` is low the code is held at 32. `rst_n` is held low across at least one rising edge of `clk`. A reset that
+sees no rising clock edge can leave every strobe blocked, and the search then ends on code 0 or 63. After `rst_n`
+rises it waits `WAIT_CYCLES` cycles (256 by default), then sets each bit from the MSB, waits 2 cycles, strobes the
+comparator and keeps the bit when `decision` is 0.
 `done` rises after the sixth bit. Code k adds (k - 32 + done/2) LSB to the output, with an LSB of 1.47 to
 1.55 mV over the corners (`model` runs of the CI run). The search runs while the link sends no carrier. While
 `pd` is high the search is parked and its clock gated; when `pd` falls an unfinished search starts again with

@@ -34,7 +34,7 @@ comparator and bias are simulated from their schematics.
 | pin | direction | description |
 |---|---|---|
 | `clk` | input | 100 MHz, through a kit buffer |
-| `rst_n` | input | low holds the code at 32 and `done` low |
+| `rst_n` | input | low holds the code at 32 and `done` low. Hold it low across at least one rising edge of a running `clk`. |
 | `pd` | input | power-down, the IP's `pd`, asynchronous |
 | `decision` | input | from the comparator |
 | `code[5:0]` | output | trim code, to `code5` to `code0` through kit buffers |
@@ -71,7 +71,9 @@ seed 1) and needs a DC-balancing line code. `python3 -m pam4.requirement` checks
 
 1. The supply rises with `pd` low. The bias core starts and settles within 333 ns of the supply crossing 1.0 V
    at the worst corner, on a 10 ns ramp (`startup`, CI run below).
-2. The link sends no carrier. `rst_n` is held low, which keeps the code at 32 and `done` low.
+2. The link sends no carrier. `rst_n` is held low across at least one rising edge of `clk`, which keeps the code
+   at 32 and `done` low. A reset that sees no rising clock edge can leave every strobe blocked, and the search
+   then ends on code 0 or 63.
 3. `rst_n` rises. `offset_search` waits `WAIT_CYCLES` clock cycles (256 by default) for the filters to settle,
    then sets each bit from the MSB, waits 2 cycles, strobes the comparator and keeps the bit when `decision` is 0.
 4. `done` rises after the sixth bit and the DAC adds its half LSB. Code k adds (k - 32 + done/2) LSB to the
