@@ -546,7 +546,9 @@ up to eight runs sharing the eight cores.
 
 The whole `.ci/run` took 21 min 06 s and 121 CPU minutes, within the plan's 30 minutes and 190 CPU minutes (the
 fourth revision's took 37 min 40 s and 238 CPU minutes). The rows took 15.2 minutes and the three planted faults
-4.8 minutes after them.
+4.8 minutes after them. The clean-clone `.ci/run` of revision c0a27ef, which changed documents only, took 34 min 06 s
+and 198 CPU minutes on the machine at hand, over the plan's budget. There `make eye` alone took 6.3 minutes at tt
+against 3.5 to 3.8 minutes a run above, so we take the machine to be slower. The miss stands in `signoff/pending`.
 
 Three changes made the difference:
 
